@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/nitro_notch.toml
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff tone clean
+.PHONY: all netlist test signoff check tone clean
 
 all: tone
 
@@ -22,6 +22,8 @@ test: netlist
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,30 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import oscillator, spice, trim  # noqa: E402
+
+FULL_SCALE = 0.556
+
+
+def tones(corner, side):
+    """-6 dBFS at 2.01 MHz and a 0 dBFS blocker at 2.2 MHz on one input, in series from vdd/2."""
+    half = corner.vdd / 2
+    peak = FULL_SCALE * corner.vdd / 2 * side
+    name = 'p' if side > 0 else 'n'
+    return (f'vtone{name} sig{name} mid{name} sin(0 {0.5 * peak:.6g} 2.01meg)\n'
+            f'vblock{name} mid{name} 0 sin({half:.6g} {peak:.6g} 2.2meg)')
+
+
+def main():
+    corner = spice.Corner()
+    code = trim.search(corner)['code']
+    quiet = oscillator.transient(corner, code, corner.folder / 'quiet', 'quiet')
+    driven = oscillator.transient(corner, code, corner.folder / 'driven', 'driven',
+                                  sources=(tones(corner, 1), tones(corner, -1)))
+    print(f'shift_pct = {abs(driven / quiet - 1) * 100:.4f}')
+    print(f'code = {code}')
+
+
+if __name__ == '__main__':
+    main()

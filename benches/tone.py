@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import iq, spice, trim  # noqa: E402
+from model.oscillator import read_columns  # noqa: E402
+from model.search import FS  # noqa: E402
+
+CYCLES = 256
+KEPT = 240
+LEVEL = 0.5
+FULL_SCALE = 0.556
+
+
+def body(corner, code):
+    period = 1 / FS
+    amplitude = LEVEL * FULL_SCALE * corner.vdd / 2
+    half = corner.vdd / 2
+    codes = '\n'.join(f'vcode{bit} code{bit} 0 {corner.vddd if code >> bit & 1 else 0}' for bit in range(7))
+    return f"""
+vdda vdda 0 {corner.vdd}
+vddd vddd 0 {corner.vddd}
+vclock clocksource 0 pulse(0 {corner.vddd} 0 0.5n 0.5n {period / 2 - 0.5e-9} {period})
+rclock clocksource clk 100
+vsrcp sigp 0 sin({half} {amplitude} 2meg)
+vsrcn sign 0 sin({half} {-amplitude} 2meg)
+rsp sigp inp 1k
+rsn sign inn 1k
+vosc osc_en 0 0
+{codes}
+xmod inp inn clk dout osc_en code0 code1 code2 code3 code4 code5 code6 vdda 0 vddd 0 modulator
+xnext dout 0 0 vddd vddd doutb sky130_fd_sc_hd__inv_1
+"""
+
+
+def main():
+    corner = spice.Corner()
+    found = trim.search(corner)
+    code = found['code']
+    period = 1 / FS
+    stop = CYCLES * period
+    control = (f'save v(dout) i(vdda) i(vddd)\n'
+               f'tran 0.2n {stop} 0 4n\n'
+               f'wrdata tone.txt v(dout) i(vdda) i(vddd)')
+    deck = spice.deck('nitro-notch modulator converting a 2 MHz tone', corner, body(corner, code), control,
+                      includes=('spice/resonator.spice', 'spice/modulator.spice'))
+    spice.run(deck, corner.folder / 'tone', 'tone')
+    data = read_columns(corner.folder / 'tone' / 'tone.txt', columns=6)
+    time, dout = data[:, 0], data[:, 1]
+    instants = (np.arange(CYCLES - KEPT, CYCLES) + 0.02) * period
+    bits = iq.bits_from_waveform(time, dout, instants, corner.vddd)
+    amplitude = iq.iq_amplitude(bits)
+    settled = time >= (CYCLES - KEPT) * period
+    current = -(np.trapezoid(data[settled, 3] + data[settled, 5], time[settled]) /
+                (time[settled][-1] - time[settled][0]))
+    print(f'gain_db = {20 * np.log10(amplitude / LEVEL):.3f}')
+    print(f'iq_amplitude = {amplitude:.4f}')
+    print(f'idd_ma = {current * 1e3:.4f}')
+    print(f'code = {code}')
+
+
+if __name__ == '__main__':
+    main()

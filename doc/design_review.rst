@@ -1,0 +1,90 @@
+Design review
+=============
+
+The architecture was reviewed twice before design work, each time by reviewers who had no part in it
+and who were given only the specification and the plan. They worked concrete cases by reading and
+arithmetic. Every finding below was taken into the design, or is listed as open in
+``signoff/pending``. The last column names the test or run that covers it, or says that it is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A 6-bit search leaves half a bank step, 0.54% of f at ss_cold where the bank sits at its
+       low-capacitance end; with count and pulling errors the resonance reaches 0.74% for about a
+       quarter of placements.
+     - serious
+     - 7-bit code: bank 1 takes (code + 1) >> 1 and bank 2 takes code >> 1, so each step moves f
+       by half a bank step; seven successive-approximation windows and a nearest-code window.
+     - ``tests/test_search.py`` sweeps the RC factor from 0.78 to 1.27 (worst 0.30%, limit 0.45%);
+       row ``resonance`` (osc_trim) at every corner.
+   * - Finite amplifier bandwidth pulls f0 2.5 to 4.5% low; with the bank centred on 1/(RC) the
+       search at ss_cold ends on code 0 with about 1% error.
+     - serious
+     - Nominal placement taken from the transistor AC resonance so that ss_cold and ff_hot land at
+       least 4 code steps from the ends; the amplifier is designed for 120 MHz at ss_cold.
+     - Project row ``trim_landing`` (osc_trim prints the landing margin, and the AC resonance at
+       codes 0 and 126) at every corner.
+   * - Both integrators invert and Rf is crossed, so a straight Ra gives the a path the wrong sign
+       against T3: NTF poles on the unit circle (modulus margin 0).
+     - serious
+     - Loop polarity fixed by the sum for a one bit reading +1, 0, -1, 0, +1 at 2 to 6 Ts. The
+       summer's outputs cross into the comparator.
+     - Project rows ``pulse_first`` to ``pulse_sixth`` (pulse bench, transistors, typical).
+   * - An input tone reaches the first virtual ground in oscillator mode and injection-locks the
+       oscillation; with a 2.000 MHz tone the search ends 7.7% high.
+     - serious
+     - Transmission gates split the input resistors and open while osc_en is high.
+     - Project row ``injection`` (osc_inject: -6 dBFS at 2.01 MHz and a 0 dBFS blocker at 2.2 MHz
+       move the frequency by at most 0.05%).
+   * - res_high_po drifts +0.05%/C after calibration while MIM does not, so a part calibrated at
+       27 C passes 0.6% near 35 C.
+     - serious (product)
+     - The datasheet is to give the temperature step after which calibration is started again.
+     - Not built yet: the model run that calibrates at one temperature and reports the SNDR after
+       a step is part of the model (listed in ``signoff/pending``).
+   * - A 48% clock duty gives a loop delay of 1.48 Ts, where the exact coefficients hold a modulus
+       margin of only 0.47 to 0.49.
+     - minor
+     - Common scale of 0.9 or less; the model is to report the worse of 48% and 52% duty.
+     - Not built yet (model).
+   * - A dead oscillator counts 0 and an out-of-range corner ends on code 0, both without an error.
+     - minor
+     - cal_err is raised when a window counts under 512, or when the final code is 0 or 126 with
+       its count more than one step from 1024.
+     - Not built yet: the calibration logic and its bench (dead oscillator, frequency beyond each
+       end).
+   * - The SNDR margin is thin: with 0.6% resonance error and Q = -100 the ideal loop's worst tone
+       placement gives about 46 dB.
+     - minor
+     - Resonance held near 0.5%, \|Q\| of 100 or more, model SNDR taken as the lowest of four tone
+       placements.
+     - Not built yet (model).
+   * - The 100 nV/rtHz noise line cannot hold once Rdac is sized for integrator swing.
+     - minor
+     - Budget restated as 200 nV/rtHz.
+     - Not built yet: .noise of the resonator at every corner feeding the model.
+   * - Arithmetic slips: current items, w0 R C0, and an ambiguous full scale.
+     - minor
+     - Corrected; full scale is defined by a bitstream fs/4 I/Q amplitude of 1.
+     - ``tone`` gain figure (rows ``tone_tt`` and ``tone``).
+   * - Opening Rin in oscillator mode removes its load from the first virtual ground, so the
+       search centres an oscillator about 0.3% higher than the converting resonator.
+     - serious
+     - While osc_en is high, the inner half of each input resistor is tied to vcm through a dummy
+       equal to the outer half plus the 1 kohm source, through a transmission gate like the input
+       gate.
+     - Project row ``converting_resonance`` (osc_trim: conversion-mode AC resonance within 0.6% of
+       fs/4 at the searched code) at every corner.
+   * - The capacitor banks cover a ratio of 1.67 while dies at one temperature span about 1.70,
+       so a high-RC die cannot be centred from about room temperature to 125 C (and a low-RC die
+       near -40 C). The locked corners pair high RC only with cold and low RC only with hot.
+     - serious
+     - Still open: a coarse range bit that switches resistor segments is the proposed fix. It
+       changes the architecture and is not built.
+     - Listed in ``signoff/pending`` (``range_coverage``); no run covers it yet.

@@ -1,0 +1,87 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$')
+FATAL = ('error', 'simulation interrupted', 'aborted', 'no such vector', 'doanalyses', 'singular matrix',
+         'timestep too small', 'could not find')
+SPICEINIT = 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n'
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The run's corner as signoff hands it to a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ['SIGNOFF_CORNER']
+            self.header = environ['SIGNOFF_HEADER']
+            self.netlist = environ['SIGNOFF_NETLIST']
+            self.folder = Path(environ['SIGNOFF_DIR'])
+            self.vdd = float(environ['SIGNOFF_VDD'])
+            self.vddd = float(environ.get('SIGNOFF_VDDD', environ['SIGNOFF_VDD']))
+        except KeyError as missing:
+            raise SimulationError(f'not run by signoff: {missing} is not set') from None
+        except ValueError as bad:
+            raise SimulationError(f'corner supply is not a number: {bad}') from None
+
+
+def parse_figures(text):
+    """Every "name = number" line of a simulator log, in order; a name seen twice keeps a list."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    return figures
+
+
+def check_log(text):
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith('warning') or 'no error' in low:
+            continue
+        if any(word in low for word in FATAL):
+            raise SimulationError(f'ngspice: {line.strip()}')
+
+
+def run(deck_text, folder, name, timeout=1800):
+    """Runs one ngspice deck in folder and returns its figures; any failure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / '.spiceinit').write_text(SPICEINIT)
+    deck = folder / f'{name}.sp'
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(['ngspice', '-b', deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f'{name}: ngspice did not finish in {timeout} s') from None
+    log = done.stdout + done.stderr
+    (folder / f'{name}.log').write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f'{name}: ngspice exit {done.returncode}, see {folder / (name + ".log")}')
+    check_log(log)
+    return parse_figures(log)
+
+
+def one(figures, name):
+    """The single value of a figure that a deck must print exactly once."""
+    values = figures.get(name.lower())
+    if not values:
+        raise SimulationError(f'the simulation printed no {name}')
+    if len(values) != 1:
+        raise SimulationError(f'the simulation printed {name} {len(values)} times')
+    return values[0]
+
+
+def deck(title, corner, body, control, includes=('spice/resonator.spice',)):
+    lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    lines += [body.strip(), '.control', 'set num_threads=1', control.strip(), '.endc', '.end', '']
+    return '\n'.join(lines)
