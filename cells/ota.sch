@@ -108,7 +108,7 @@ C {lab_pin.sym} 1700 -480 0 0 {name=l59 lab=vssa}
 T {the bleeds pull x low when the input pair is cut off, so the} -400 -320 0 0 0.2 0.2 {}
 T {resonator cannot settle with both outputs at ground} -400 -300 0 0 0.2 0.2 {}
 T {output stage, class ab} -400 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -40 0 0 {name=M15 L=0.5 W=56 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -40 0 0 {name=M15 L=0.5 W=64 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {0.25 V from vdda at -40 C} -430 5 0 0 0.15 0.15 {}
 C {lab_pin.sym} -380 -70 0 0 {name=l60 lab=vdda}
 C {lab_pin.sym} -420 -40 0 0 {name=l61 lab=xn}
@@ -120,7 +120,7 @@ C {lab_pin.sym} -120 -70 0 0 {name=l64 lab=outp}
 C {lab_pin.sym} -160 -40 0 0 {name=l65 lab=gp}
 C {lab_pin.sym} -120 -10 0 0 {name=l66 lab=vssa}
 C {lab_pin.sym} -120 -40 0 0 {name=l67 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -40 0 0 {name=M17 L=0.5 W=56 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -40 0 0 {name=M17 L=0.5 W=64 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {0.25 V from vdda at -40 C} 90 5 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 -70 0 0 {name=l68 lab=vdda}
 C {lab_pin.sym} 100 -40 0 0 {name=l69 lab=xp}
@@ -133,13 +133,13 @@ C {lab_pin.sym} 360 -40 0 0 {name=l73 lab=gn}
 C {lab_pin.sym} 400 -10 0 0 {name=l74 lab=vssa}
 C {lab_pin.sym} 400 -40 0 0 {name=l75 lab=vssa}
 T {class ab drive: each nmos also follows the opposite pmos at half weight} -400 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 180 0 0 {name=M19 L=0.5 W=2.333 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 180 0 0 {name=M19 L=0.5 W=2.667 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {one output finger} -430 225 0 0 0.15 0.15 {}
 C {lab_pin.sym} -380 150 0 0 {name=l76 lab=vdda}
 C {lab_pin.sym} -420 180 0 0 {name=l77 lab=xp}
 C {lab_pin.sym} -380 210 0 0 {name=l78 lab=gp}
 C {lab_pin.sym} -380 180 0 0 {name=l79 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 180 0 0 {name=M20 L=0.5 W=2.333 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 180 0 0 {name=M20 L=0.5 W=2.667 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {one output finger} -170 225 0 0 0.15 0.15 {}
 C {lab_pin.sym} -120 150 0 0 {name=l80 lab=vdda}
 C {lab_pin.sym} -160 180 0 0 {name=l81 lab=xn}
@@ -178,8 +178,8 @@ T {1 pF: nmos drive at speed} 1390 225 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 150 0 0 {name=l102 lab=xp}
 C {lab_pin.sym} 1420 210 0 0 {name=l103 lab=gn}
 T {miller compensation} -400 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=C3 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-T {0.75 pF: unity gain} -430 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.83 pF: unity gain} -430 445 0 0 0.15 0.15 {}
 C {lab_pin.sym} -400 370 0 0 {name=l104 lab=outp}
 C {lab_pin.sym} -400 430 0 0 {name=l105 lab=zp}
 C {sky130_fd_pr/res_high_po.sym} -140 400 0 0 {name=R2 W=3 L=14 model=res_high_po spiceprefix=X mult=1}
@@ -187,8 +187,8 @@ T {1.6k: phase margin} -170 445 0 0 0.15 0.15 {}
 C {lab_pin.sym} -140 370 0 0 {name=l106 lab=zp}
 C {lab_pin.sym} -140 430 0 0 {name=l107 lab=xn}
 C {lab_pin.sym} -160 400 0 0 {name=l108 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 400 0 0 {name=C4 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-T {0.75 pF: unity gain} 90 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 400 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.83 pF: unity gain} 90 445 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 370 0 0 {name=l109 lab=outn}
 C {lab_pin.sym} 120 430 0 0 {name=l110 lab=zn}
 C {sky130_fd_pr/res_high_po.sym} 380 400 0 0 {name=R3 W=3 L=14 model=res_high_po spiceprefix=X mult=1}
