@@ -73,28 +73,28 @@ C {lab_pin.sym} 320 -200 0 0 {name=l43 lab=vdda}
 T {start-up} -600 190 0 0 0.2 0.2 {}
 T {m8 feeds vbn while kick is high.} -600 210 0 0 0.2 0.2 {}
 T {Once vbn rises, m10 holds kick low and m8 sits at negative vgs, so only the pull-up draws current.} -600 230 0 0 0.2 0.2 {}
-T {weak pull-up, under 0.25 uA} -600 250 0 0 0.2 0.2 {}
+T {weak pull-up, under 1 uA} -600 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 300 0 0 {name=M8 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 270 0 0 {name=l44 lab=vdda}
 C {lab_pin.sym} -420 300 0 0 {name=l45 lab=kick}
 C {lab_pin.sym} -380 330 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} -380 300 0 0 {name=l47 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -250 300 0 0 {name=M91 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -250 300 0 0 {name=M91 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 270 0 0 {name=l48 lab=vdda}
 C {lab_pin.sym} -270 300 0 0 {name=l49 lab=vssa}
 C {lab_pin.sym} -230 330 0 0 {name=l50 lab=pull1}
 C {lab_pin.sym} -230 300 0 0 {name=l51 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -100 300 0 0 {name=M92 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 300 0 0 {name=M92 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 270 0 0 {name=l52 lab=pull1}
 C {lab_pin.sym} -120 300 0 0 {name=l53 lab=vssa}
 C {lab_pin.sym} -80 330 0 0 {name=l54 lab=pull2}
 C {lab_pin.sym} -80 300 0 0 {name=l55 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 50 300 0 0 {name=M93 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 50 300 0 0 {name=M93 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 70 270 0 0 {name=l56 lab=pull2}
 C {lab_pin.sym} 30 300 0 0 {name=l57 lab=vssa}
 C {lab_pin.sym} 70 330 0 0 {name=l58 lab=pull3}
 C {lab_pin.sym} 70 300 0 0 {name=l59 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M94 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M94 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l60 lab=pull3}
 C {lab_pin.sym} 180 300 0 0 {name=l61 lab=vssa}
 C {lab_pin.sym} 220 330 0 0 {name=l62 lab=kick}

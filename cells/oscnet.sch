@@ -30,44 +30,44 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=osc_enb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=osc_en}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vssa}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MTNP L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MTNP L=0.15 W=24 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=inap}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=osc_enb}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=inbp}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vssa}
-T {input gate: 0.5% of Rin} 550 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MTPP L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt input gate: 0.5 kohm at ss_cold, 1% of Rin half} 550 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MTPP L=0.35 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=inap}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=osc_en}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=inbp}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MTNN L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MTNN L=0.15 W=24 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=inan}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=osc_enb}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=inbn}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MTPN L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MTPN L=0.35 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=inan}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=osc_en}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=inbn}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MDNP L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MDNP L=0.15 W=24 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=dump}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=osc_en}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=vcm}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vssa}
 T {same as input gate} 30 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MDPP L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 200 0 0 {name=MDPP L=0.35 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l29 lab=dump}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=osc_enb}
 C {lab_pin.sym} 280 170 0 0 {name=l31 lab=vcm}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MDNN L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MDNN L=0.15 W=24 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l33 lab=dumn}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=osc_en}
 C {lab_pin.sym} 540 230 0 0 {name=l35 lab=vcm}
 C {lab_pin.sym} 540 200 0 0 {name=l36 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=MDPN L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 200 0 0 {name=MDPN L=0.35 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l37 lab=dumn}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=osc_enb}
 C {lab_pin.sym} 800 170 0 0 {name=l39 lab=vcm}
@@ -81,44 +81,44 @@ C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RQN W=1 L=614.5 model=res_hi
 C {lab_pin.sym} 1300 170 0 0 {name=l44 lab=vg1n}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 lab=rqn}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MQNP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MQNP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l47 lab=rqp}
 C {lab_pin.sym} -20 400 0 0 {name=l48 lab=osc_en}
 C {lab_pin.sym} 20 430 0 0 {name=l49 lab=v1n}
 C {lab_pin.sym} 20 400 0 0 {name=l50 lab=vssa}
-T {Ron under 2% of Rq} 30 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 400 0 0 {name=MQPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt: Ron under 2% of Rq at ss_cold} 30 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 400 0 0 {name=MQPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 430 0 0 {name=l51 lab=rqp}
 C {lab_pin.sym} 240 400 0 0 {name=l52 lab=osc_enb}
 C {lab_pin.sym} 280 370 0 0 {name=l53 lab=v1n}
 C {lab_pin.sym} 280 400 0 0 {name=l54 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MQNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=MQNN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l55 lab=rqn}
 C {lab_pin.sym} 500 400 0 0 {name=l56 lab=osc_en}
 C {lab_pin.sym} 540 430 0 0 {name=l57 lab=v1p}
 C {lab_pin.sym} 540 400 0 0 {name=l58 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MQPN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 400 0 0 {name=MQPN L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 430 0 0 {name=l59 lab=rqn}
 C {lab_pin.sym} 760 400 0 0 {name=l60 lab=osc_enb}
 C {lab_pin.sym} 800 370 0 0 {name=l61 lab=v1p}
 C {lab_pin.sym} 800 400 0 0 {name=l62 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MVNP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MVNP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 0 {name=l63 lab=rqp}
 C {lab_pin.sym} 1020 400 0 0 {name=l64 lab=osc_enb}
 C {lab_pin.sym} 1060 430 0 0 {name=l65 lab=vcm}
 C {lab_pin.sym} 1060 400 0 0 {name=l66 lab=vssa}
 T {converting: Rq to vcm} 1070 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MVPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=MVPP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 430 0 0 {name=l67 lab=rqp}
 C {lab_pin.sym} 1280 400 0 0 {name=l68 lab=osc_en}
 C {lab_pin.sym} 1320 370 0 0 {name=l69 lab=vcm}
 C {lab_pin.sym} 1320 400 0 0 {name=l70 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MVNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MVNN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l71 lab=rqn}
 C {lab_pin.sym} -20 600 0 0 {name=l72 lab=osc_enb}
 C {lab_pin.sym} 20 630 0 0 {name=l73 lab=vcm}
 C {lab_pin.sym} 20 600 0 0 {name=l74 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MVPN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 600 0 0 {name=MVPN L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 630 0 0 {name=l75 lab=rqn}
 C {lab_pin.sym} 240 600 0 0 {name=l76 lab=osc_en}
 C {lab_pin.sym} 280 570 0 0 {name=l77 lab=vcm}

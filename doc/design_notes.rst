@@ -41,7 +41,45 @@ Oscillator pulling from Rq
    the converting resonance at tt. Rq now stays on the virtual ground in both modes, its far end
    switched from vcm (converting) to v1 (oscillating). The pulling fell to -0.23% (osc_trim, tt).
 
-Landing code at ff_hot
-   With R2 = Rf = 40 kohm the search at ff_hot landed on code 124, two steps from the end
-   (osc_trim, ff_hot). Both resistors are 39.3 kohm, which moves every corner's landing code about
-   four steps down.
+Landing code at the extreme corners
+   With the first amplifier, R2 = Rf = 40 kohm put ff_hot's code two steps from the top end
+   (osc_trim, ff_hot). The final amplifier pulls less at ff_hot, and its search then ran off the end
+   (code 126, 0.99% error). R2 = Rf = 40.2 kohm lands ss_cold on code 4 and ff_hot on code 121
+   (osc_trim). The banks' range is nearly used up: the two corners span 117 of the 126 steps, so
+   no placement leaves five steps at both ends.
+
+Input gates at ss_cold
+   The input and dummy transmission gates were standard-threshold devices. At ss_cold, with both
+   gates at 0.81 V, they measured 50 to 125 kohm in series with a 55 kohm half of Rin, and the
+   tone came out 3.1 dB low (tone, ss_cold). Low-threshold gates, 24/0.15 NMOS and 48/0.35 PMOS,
+   measure about 0.5 kohm there, and the tone is 0.29 dB high (tone, ss_cold). The Rq switches
+   use low-threshold devices for the same reason.
+
+Phase-lead resistor
+   With Rz = 690 ohm (1/(2 pi UGF C) at tt) the pulse response at tt still grew, reading
+   1, 0.05, -1.04, -0.04, +1.06 (pulse, tt). The bank's switches and the virtual ground's
+   parasitics add lag. Rz = 1 kohm gives 1, 0.03, -1.01, -0.02, +1.005. One fixed Rz cannot follow
+   the amplifiers' bandwidth (78 MHz at ss_cold to 160 MHz at ff_hot), so |Q| from the AC sweep at
+   the searched code is 244 at tt but 88 at ss_cold and 75 at ff_hot (osc_trim), under the 100 of
+   the budget.
+
+Amplifier dead state
+   With fixed first-stage loads, the resonator latched with both outputs of an amplifier at
+   ground, because the second integrator's input common mode comes only through the first
+   integrator. The whole first-stage load is under the common-mode loop, with 0.7 uA bleeds on the
+   first-stage outputs.
+
+Class-AB coupling
+   An R-C coupled gate for the output NMOS left class-A gain at low frequency, and the loads went
+   into triode at ff_hot (48 dB). The output NMOS is driven from the opposite side's PMOS gate by a
+   DC-coupled half-weight mirror plus a 1 pF capacitor for speed, with wider loads.
+
+Common-mode offset over temperature
+   The amplifier's output common mode moved by 60 mV over temperature, because a multi-finger tail
+   and single-finger sinks changed their ratio with the corner. Every mirror is built from
+   identical unit devices, and the error pair runs at the input pair's current density.
+
+Start-up pull-up outside the model's bins
+   The bias start-up's weak pull-up used PMOS of L = 20 um, whose model bin fails BSIM4's
+   parameter check at ss and -40 C (Pclm negative; signoff's runs skip that check). Four devices
+   of L = 8 um pass it, and bias_start still settles within 1 us at every corner.

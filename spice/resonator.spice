@@ -4,8 +4,8 @@
 * first integrator
 xota1 vg1p vg1n v1p v1n vcm ib1 cm1 cm1 vdda vssa ota
 xbank1 z1n vg1p z1p vg1n b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 vdda vssa capbank
-xrz1p v1n z1n vssa sky130_fd_pr__res_high_po w=2.85 l=4.84   ; 690 ohm lead: 1/(2 pi UGF C) at tt cancels the amplifier lag
-xrz1n v1p z1p vssa sky130_fd_pr__res_high_po w=2.85 l=4.84
+xrz1p v1n z1n vssa sky130_fd_pr__res_high_po w=2.85 l=7.62   ; 1 kohm lead: cancels the amplifier and switch lag at tt
+xrz1n v1p z1p vssa sky130_fd_pr__res_high_po w=2.85 l=7.62
 
 * input resistors, split for the transmission gates
 xrinap inp inap vssa sky130_fd_pr__res_high_po w=1 l=168.46   ; 55.1k, with the 1k source: full scale 0.556 vdda
@@ -26,8 +26,8 @@ xr2n v1n vg2n vssa sky130_fd_pr__res_high_po w=1 l=122.61
 * second integrator
 xota2 vg2p vg2n v2p v2n vcm ib2 cm2 cm2 vdda vssa ota
 xbank2 z2n vg2p z2p vg2n b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 vdda vssa capbank
-xrz2p v2n z2n vssa sky130_fd_pr__res_high_po w=2.85 l=4.84
-xrz2n v2p z2p vssa sky130_fd_pr__res_high_po w=2.85 l=4.84
+xrz2p v2n z2n vssa sky130_fd_pr__res_high_po w=2.85 l=7.62
+xrz2n v2p z2p vssa sky130_fd_pr__res_high_po w=2.85 l=7.62
 
 * oscillator mode
 xosc v1p v1n vg1p vg1n inap inan inbp inbn dump dumn osc_en ib3 vcm vdda vssa oscnet
