@@ -1,6 +1,7 @@
 import numpy as np
 
 from . import spice
+from .oscillator import read_columns
 from .search import CODES, bank_codes
 
 SWEEP = (1.0e6, 3.6e6, 301)
@@ -88,11 +89,7 @@ def sweep(corner, codes=tuple(range(CODES)), folder=None):
     spice.run(deck, folder, 'resonance')
     found = {}
     for code in codes:
-        data = _read(folder / f'code{code}.txt')
+        data = read_columns(folder / f'code{code}.txt')
         found[code] = peak(data[:, 0], data[:, 1])
     return found
 
-
-def _read(path):
-    from .oscillator import read_columns
-    return read_columns(path)

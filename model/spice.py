@@ -1,10 +1,8 @@
 import os
-import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$')
 FATAL = ('error', 'simulation interrupted', 'aborted', 'no such vector', 'doanalyses', 'singular matrix',
          'timestep too small', 'could not find')
 SPICEINIT = 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n'
@@ -31,16 +29,6 @@ class Corner:
             raise SimulationError(f'corner supply is not a number: {bad}') from None
 
 
-def parse_figures(text):
-    """Every "name = number" line of a simulator log, in order; a name seen twice keeps a list."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
-    return figures
-
-
 def check_log(text):
     for line in text.splitlines():
         low = line.lower()
@@ -51,7 +39,7 @@ def check_log(text):
 
 
 def run(deck_text, folder, name, timeout=1800):
-    """Runs one ngspice deck in folder and returns its figures; any failure raises."""
+    """Runs one ngspice deck in folder and returns its log; any failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / '.spiceinit').write_text(SPICEINIT)
@@ -67,17 +55,7 @@ def run(deck_text, folder, name, timeout=1800):
     if done.returncode != 0:
         raise SimulationError(f'{name}: ngspice exit {done.returncode}, see {folder / (name + ".log")}')
     check_log(log)
-    return parse_figures(log)
-
-
-def one(figures, name):
-    """The single value of a figure that a deck must print exactly once."""
-    values = figures.get(name.lower())
-    if not values:
-        raise SimulationError(f'the simulation printed no {name}')
-    if len(values) != 1:
-        raise SimulationError(f'the simulation printed {name} {len(values)} times')
-    return values[0]
+    return log
 
 
 def deck(title, corner, body, control, includes=('spice/resonator.spice',)):
