@@ -35,7 +35,7 @@ C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=inap}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=osc_enb}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=inbp}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vssa}
-T {lvt input gate: 0.5 kohm at ss_cold, 1% of Rin half} 550 40 0 0 0.2 0.2 {}
+T {lvt input gate: under 0.5 kohm at ss_cold, 1% of Rin half} 550 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MTPP L=0.35 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l13 lab=inap}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=osc_en}

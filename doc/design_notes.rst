@@ -52,8 +52,9 @@ Input gates at ss_cold
    The input and dummy transmission gates were standard-threshold devices. At ss_cold, with both
    gates at 0.81 V, they measured 50 to 125 kohm in series with a 55 kohm half of Rin, and the
    tone came out 3.1 dB low (tone, ss_cold). Low-threshold gates, 24/0.15 NMOS and 48/0.35 PMOS,
-   measure about 0.5 kohm there, and the tone is 0.29 dB high (tone, ss_cold). The Rq switches
-   use low-threshold devices for the same reason.
+   measure 0.16 to 0.49 kohm from 0.65 to 1.0 V at ss_cold (a DC sweep of the gate alone), and the
+   tone is within 0.3 dB at every corner (tone). The Rq switches use low-threshold devices for the
+   same reason.
 
 Phase-lead resistor
    With Rz = 690 ohm (1/(2 pi UGF C) at tt) the pulse response at tt still grew, reading

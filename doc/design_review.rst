@@ -21,7 +21,7 @@ built yet.
      - serious
      - 7-bit code: bank 1 takes (code + 1) >> 1 and bank 2 takes code >> 1, so each step moves f
        by half a bank step; seven successive-approximation windows and a nearest-code window.
-     - ``tests/test_search.py`` sweeps the RC factor from 0.78 to 1.27 (worst 0.30%, limit 0.45%);
+     - ``tests/test_search.py`` sweeps the RC factor from 0.78 to 1.27 (worst 0.30% against the review's 0.45%);
        row ``resonance`` (osc_trim) at every corner.
    * - Finite amplifier bandwidth pulls f0 2.5 to 4.5% low; with the bank centred on 1/(RC) the
        search at ss_cold ends on code 0 with about 1% error.
