@@ -1,40 +1,5 @@
 nitro-notch amplifier common-mode loop phase margin of both integrators, loop opened at cmo and cmi
 
-* both integrators as in the resonator, with the common-mode ports brought out
-.subckt integrators inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n cmo1 cmi1 cmo2 cmi2
-+ ib1 ib2 ib3 vcm vdda vssa
-xota1 vg1p vg1n v1p v1n vcm ib1 cmo1 cmi1 vdda vssa ota
-xbank1 z1n vg1p z1p vg1n vssa vssa vssa vssa vssa vdda vdda vssa capbank
-xrz1p v1n z1n vssa sky130_fd_pr__res_high_po w=2.85 l=4.1
-xrz1n v1p z1p vssa sky130_fd_pr__res_high_po w=2.85 l=4.1
-xrinap inp inap vssa sky130_fd_pr__res_high_po w=1 l=168.46
-xrinan inn inan vssa sky130_fd_pr__res_high_po w=1 l=168.46
-xrinbp inbp vg1p vssa sky130_fd_pr__res_high_po w=1 l=168.46
-xrinbn inbn vg1n vssa sky130_fd_pr__res_high_po w=1 l=168.46
-xrdump inbp dump vssa sky130_fd_pr__res_high_po w=1 l=171.54
-xrdumn inbn dumn vssa sky130_fd_pr__res_high_po w=1 l=171.54
-xrfp v2n vg1p vssa sky130_fd_pr__res_high_po w=1 l=119.82
-xrfn v2p vg1n vssa sky130_fd_pr__res_high_po w=1 l=119.82
-xr2p v1p vg2p vssa sky130_fd_pr__res_high_po w=1 l=119.82
-xr2n v1n vg2n vssa sky130_fd_pr__res_high_po w=1 l=119.82
-xota2 vg2p vg2n v2p v2n vcm ib2 cmo2 cmi2 vdda vssa ota
-xbank2 z2n vg2p z2p vg2n vssa vssa vssa vssa vssa vdda vdda vssa capbank
-xrz2p v2n z2n vssa sky130_fd_pr__res_high_po w=2.85 l=4.1
-xrz2n v2p z2p vssa sky130_fd_pr__res_high_po w=2.85 l=4.1
-xosc v1p v1n vg1p vg1n inap inan inbp inbn dump dumn vssa ib3 vcm vdda vssa oscnet
-cw1 vg1p vssa 30f
-cw2 vg1n vssa 30f
-cw3 v1p vssa 40f
-cw4 v1n vssa 40f
-cw5 vg2p vssa 20f
-cw6 vg2n vssa 20f
-cw7 v2p vssa 40f
-cw8 v2n vssa 40f
-cw9 z1p vssa 10f
-cw10 z1n vssa 10f
-cw11 z2p vssa 10f
-cw12 z2n vssa 10f
-.ends
 
 vdd vdda 0 {vdd}
 vsrc src 0 {vdd/2}
@@ -43,8 +8,8 @@ vsrc src 0 {vdd/2}
 xbias1 ib1a ib2a ib3a vcma vdda 0 bias
 rspa src inpa 1k
 rsna src inna 1k
-xinta inpa inna vg1pa vg1na v1pa v1na vg2pa vg2na v2pa v2na cmoa cmia cm2a cm2a
-+ ib1a ib2a ib3a vcma vdda 0 integrators
+xresa inpa inna vg1pa vg1na v1pa v1na vg2pa vg2na v2pa v2na 0 0
++ 0 0 0 0 0 vdda 0 0 0 0 0 vdda cmoa cmia cm2a cm2a ib1a ib2a ib3a vcma vdda 0 resonator
 xdaca vdda 0 vg1pa vg1na vdda 0 dac
 xsuma v1pa v1na vdda 0 sumpa sumna vdda 0 summer
 vza cmia cmoa dc 0 ac 1
@@ -54,8 +19,8 @@ iza 0 cmia dc 0 ac 0
 xbias2 ib1b ib2b ib3b vcmb vdda 0 bias
 rspb src inpb 1k
 rsnb src innb 1k
-xintb inpb innb vg1pb vg1nb v1pb v1nb vg2pb vg2nb v2pb v2nb cm1b cm1b cmob cmib
-+ ib1b ib2b ib3b vcmb vdda 0 integrators
+xresb inpb innb vg1pb vg1nb v1pb v1nb vg2pb vg2nb v2pb v2nb 0 0
++ 0 0 0 0 0 vdda 0 0 0 0 0 vdda cm1b cm1b cmob cmib ib1b ib2b ib3b vcmb vdda 0 resonator
 xdacb vdda 0 vg1pb vg1nb vdda 0 dac
 xsumb v1pb v1nb vdda 0 sumpb sumnb vdda 0 summer
 vzb cmib cmob dc 0 ac 1

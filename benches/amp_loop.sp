@@ -1,5 +1,4 @@
 nitro-notch amplifier gain, unity-gain frequency and phase margin of both integrators in the resonator
-.include $ROOT/spice/resonator.spice
 
 vdd vdda 0 {vdd}
 xbias ib1 ib2 ib3 vcm vdda 0 bias
@@ -12,8 +11,8 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * converting, mid code 100000 in both banks
-xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0
-+ 0 0 0 0 0 vdda 0 0 0 0 0 vdda ib1 ib2 ib3 vcm vdda 0 resonator
+xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0 0
++ 0 0 0 0 0 vdda 0 0 0 0 0 vdda cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
 
 * feedback dac and summing network, logic inputs held at one bit
 xdac vdda 0 vg1p vg1n vdda 0 dac

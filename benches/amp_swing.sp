@@ -1,5 +1,4 @@
 nitro-notch amplifier output swing of both integrators in the resonator, gap to each rail
-.include $ROOT/spice/resonator.spice
 
 * An output is linear while the amplifier's loaded differential gain at
 * 1 kHz stays within 6 dB of its value at zero differential output. Each
@@ -16,8 +15,8 @@ rsp src inp 1k
 rsn src inn 1k
 
 * converting, mid code 100000 in both banks
-xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0
-+ 0 0 0 0 0 vdda 0 0 0 0 0 vdda ib1 ib2 ib3 vcm vdda 0 resonator
+xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0 0
++ 0 0 0 0 0 vdda 0 0 0 0 0 vdda cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
 
 * feedback dac and summing network, logic inputs held at one bit
 xdac vdda 0 vg1p vg1n vdda 0 dac

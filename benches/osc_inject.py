@@ -18,11 +18,13 @@ def tones(corner, side):
 
 def main():
     corner = spice.Corner()
-    code = trim.search(corner)['code']
-    quiet = oscillator.transient(corner, code, corner.folder / 'quiet', 'quiet')
-    driven = oscillator.transient(corner, code, corner.folder / 'driven', 'driven',
+    found = trim.search(corner)
+    rng, code = found['rng'], found['code']
+    quiet = oscillator.transient(corner, rng, code, corner.folder / 'quiet', 'quiet')
+    driven = oscillator.transient(corner, rng, code, corner.folder / 'driven', 'driven',
                                   sources=(tones(corner, 1), tones(corner, -1)))
     print(f'shift_pct = {abs(driven / quiet - 1) * 100:.4f}')
+    print(f'range = {rng}')
     print(f'code = {code}')
 
 

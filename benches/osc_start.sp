@@ -1,15 +1,14 @@
 nitro-notch oscillator start-up from a supply ramp
 * oscillator mode at the mid code, input open; the kit's devices are silent in transient, so a seeded
 * noise current at the first virtual ground stands in for the resonator's own noise
-.include $ROOT/spice/resonator.spice
 .param noise_sd=1n
 
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vbits bit_high 0 dc {vdd} pwl(0 0 1u {vdd})
 vosc osc_en 0 dc {vdd} pwl(0 0 1u {vdd})
 xbias ib1 ib2 ib3 vcm vdda 0 bias
-xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en
-+ 0 0 0 0 0 bit_high 0 0 0 0 0 bit_high ib1 ib2 ib3 vcm vdda 0 resonator
+xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en 0
++ 0 0 0 0 0 bit_high 0 0 0 0 0 bit_high cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
 xdac 0 0 vg1p vg1n vdda 0 dac
 xsum v1p v1n 0 0 sump sumn vdda 0 summer
 xcmp sumn sump 0 cmpp cmpn vdda 0 comparator

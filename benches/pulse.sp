@@ -1,6 +1,5 @@
 nitro-notch loop pulse response at the comparator input
 * resonator, DACs and summer wired as in the modulator; one DAC pulse of a one bit
-.include $ROOT/spice/resonator.spice
 
 vdda vdda 0 {vdd}
 vsrcp sigp 0 {vdd/2}
@@ -9,23 +8,11 @@ rsp sigp inp 1k
 rsn sign inn 1k
 vosc osc_en 0 0
 
-* the code that the search picks at tt (53): bank 1 at 27, bank 2 at 26
-vb1_0 b1_0 0 {vdd}
-vb1_1 b1_1 0 {vdd}
-vb1_2 b1_2 0 0
-vb1_3 b1_3 0 {vdd}
-vb1_4 b1_4 0 {vdd}
-vb1_5 b1_5 0 0
-vb2_0 b2_0 0 0
-vb2_1 b2_1 0 {vdd}
-vb2_2 b2_2 0 0
-vb2_3 b2_3 0 {vdd}
-vb2_4 b2_4 0 {vdd}
-vb2_5 b2_5 0 0
+@@CODE@@
 
 xbias ib1 ib2 ib3 vcm vdda 0 bias
-xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en
-+ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 ib1 ib2 ib3 vcm vdda 0 resonator
+xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en rng
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
 xdac dacp dacn vg1p vg1n vdda 0 dac
 xsum v1p v1n dirp dirn sump sumn vdda 0 summer
 xcmp sumn sump clkc cmpp cmpn vdda 0 comparator

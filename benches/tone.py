@@ -5,7 +5,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import iq, spice, trim  # noqa: E402
-from model.oscillator import read_columns  # noqa: E402
 from model.search import FS  # noqa: E402
 
 CYCLES = 256
@@ -14,7 +13,7 @@ LEVEL = 0.5
 FULL_SCALE = 0.556
 
 
-def body(corner, code):
+def body(corner, rng, code):
     period = 1 / FS
     amplitude = LEVEL * FULL_SCALE * corner.vdd / 2
     half = corner.vdd / 2
@@ -29,8 +28,9 @@ vsrcn sign 0 sin({half} {-amplitude} 2meg)
 rsp sigp inp 1k
 rsn sign inn 1k
 vosc osc_en 0 0
+vrng rng 0 {corner.vddd if rng else 0}
 {codes}
-xmod inp inn clk dout osc_en code0 code1 code2 code3 code4 code5 code6 vdda 0 vddd 0 modulator
+xmod inp inn clk dout osc_en rng code0 code1 code2 code3 code4 code5 code6 vdda 0 vddd 0 modulator
 xnext dout 0 0 vddd vddd doutb sky130_fd_sc_hd__inv_1
 """
 
@@ -38,16 +38,16 @@ xnext dout 0 0 vddd vddd doutb sky130_fd_sc_hd__inv_1
 def main():
     corner = spice.Corner()
     found = trim.search(corner)
-    code = found['code']
+    rng, code = found['rng'], found['code']
     period = 1 / FS
     stop = CYCLES * period
     control = (f'save v(dout) i(vdda) i(vddd)\n'
                f'tran 0.2n {stop} 0 4n\n'
                f'wrdata tone.txt v(dout) i(vdda) i(vddd)')
-    deck = spice.deck('nitro-notch modulator converting a 2 MHz tone', corner, body(corner, code), control,
-                      includes=('spice/resonator.spice', 'spice/modulator.spice'))
+    deck = spice.deck('nitro-notch modulator converting a 2 MHz tone', corner, body(corner, rng, code), control,
+                      includes=('spice/modulator.spice',))
     spice.run(deck, corner.folder / 'tone', 'tone')
-    data = read_columns(corner.folder / 'tone' / 'tone.txt', columns=6)
+    data = spice.read_columns(corner.folder / 'tone' / 'tone.txt', columns=6)
     time, dout = data[:, 0], data[:, 1]
     instants = (np.arange(CYCLES - KEPT, CYCLES) + 0.02) * period
     bits = iq.bits_from_waveform(time, dout, instants, corner.vddd)
@@ -58,6 +58,7 @@ def main():
     print(f'gain_db = {20 * np.log10(amplitude / LEVEL):.3f}')
     print(f'iq_amplitude = {amplitude:.4f}')
     print(f'idd_ma = {current * 1e3:.4f}')
+    print(f'range = {rng}')
     print(f'code = {code}')
 
 

@@ -14,16 +14,17 @@ C {ipin.sym} -400 -460 0 0 {name=p7 lab=d2}
 C {ipin.sym} -400 -440 0 0 {name=p8 lab=d3}
 C {ipin.sym} -400 -420 0 0 {name=p9 lab=d4}
 C {ipin.sym} -400 -400 0 0 {name=p10 lab=d5}
+C {ipin.sym} -400 -380 0 0 {name=p13 lab=rng}
 C {iopin.sym} -400 -360 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -400 -340 0 0 {name=p12 lab=vssa}
 T {top plates (c0) at the switches, bottom plates (c1) at the output side} -400 -800 0 0 0.2 0.2 {}
 T {The bottom plate's substrate capacitance then loads the driven output instead of the virtual ground.} -400 -780 0 0 0.2 0.2 {}
-T {fixed part, four 375 fF plates} -200 -700 0 0 0.2 0.2 {}
-T {2 fF/um2 on (w + 0.15) by (l + 0.15) at tt} -200 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -600 0 0 {name=C1 model=cap_mim_m3_1 W=13.543 L=13.543 MF=4 spiceprefix=X}
+T {fixed part, 79 units: 0.63 c0} -200 -700 0 0 0.2 0.2 {}
+T {units throughout, so edge terms track between fixed part, range plate and bits} -200 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -600 0 0 {name=C1 model=cap_mim_m3_1 W=2.667 L=2.667 MF=79 spiceprefix=X}
 C {lab_pin.sym} -100 -630 0 0 {name=l1 lab=ga}
 C {lab_pin.sym} -100 -570 0 0 {name=l2 lab=xa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=C2 model=cap_mim_m3_1 W=13.543 L=13.543 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=C2 model=cap_mim_m3_1 W=2.667 L=2.667 MF=79 spiceprefix=X}
 C {lab_pin.sym} 100 -630 0 0 {name=l3 lab=gb}
 C {lab_pin.sym} 100 -570 0 0 {name=l4 lab=xb}
 T {unit 15.87 fF at tt, bit k is 2^k units} -200 -470 0 0 0.2 0.2 {}
@@ -373,3 +374,60 @@ C {lab_pin.sym} 1620 970 0 0 {name=l265 lab=xb}
 C {lab_pin.sym} 1580 1000 0 0 {name=l266 lab=d5}
 C {lab_pin.sym} 1620 1030 0 0 {name=l267 lab=plate_b5}
 C {lab_pin.sym} 1620 1000 0 0 {name=l268 lab=vdda}
+T {range plate, 40 units} -400 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 1180 0 0 {name=M71 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1150 0 0 {name=l269 lab=vdda}
+C {lab_pin.sym} -320 1180 0 0 {name=l270 lab=rng}
+C {lab_pin.sym} -280 1210 0 0 {name=l271 lab=rngb}
+C {lab_pin.sym} -280 1180 0 0 {name=l272 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1260 0 0 {name=M72 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1230 0 0 {name=l273 lab=rngb}
+C {lab_pin.sym} -320 1260 0 0 {name=l274 lab=rng}
+C {lab_pin.sym} -280 1290 0 0 {name=l275 lab=vssa}
+C {lab_pin.sym} -280 1260 0 0 {name=l276 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1220 0 0 {name=C71 model=cap_mim_m3_1 W=2.667 L=2.667 MF=40 spiceprefix=X}
+C {lab_pin.sym} 0 1190 0 0 {name=l277 lab=plate_ar}
+C {lab_pin.sym} 0 1250 0 0 {name=l278 lab=xa}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 150 1220 0 0 {name=M711 L=0.15 W=40.0 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 170 1190 0 0 {name=l279 lab=plate_ar}
+C {lab_pin.sym} 130 1220 0 0 {name=l280 lab=rng}
+C {lab_pin.sym} 170 1250 0 0 {name=l281 lab=ga}
+C {lab_pin.sym} 170 1220 0 0 {name=l282 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1220 0 0 {name=M712 L=0.35 W=80.0 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1190 0 0 {name=l283 lab=ga}
+C {lab_pin.sym} 280 1220 0 0 {name=l284 lab=rngb}
+C {lab_pin.sym} 320 1250 0 0 {name=l285 lab=plate_ar}
+C {lab_pin.sym} 320 1220 0 0 {name=l286 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 1220 0 0 {name=M713 L=0.15 W=20.0 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 470 1190 0 0 {name=l287 lab=plate_ar}
+C {lab_pin.sym} 430 1220 0 0 {name=l288 lab=rngb}
+C {lab_pin.sym} 470 1250 0 0 {name=l289 lab=xa}
+C {lab_pin.sym} 470 1220 0 0 {name=l290 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1220 0 0 {name=M714 L=0.35 W=40.0 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1190 0 0 {name=l291 lab=xa}
+C {lab_pin.sym} 580 1220 0 0 {name=l292 lab=rng}
+C {lab_pin.sym} 620 1250 0 0 {name=l293 lab=plate_ar}
+C {lab_pin.sym} 620 1220 0 0 {name=l294 lab=vdda}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1220 0 0 {name=C72 model=cap_mim_m3_1 W=2.667 L=2.667 MF=40 spiceprefix=X}
+C {lab_pin.sym} 1000 1190 0 0 {name=l295 lab=plate_br}
+C {lab_pin.sym} 1000 1250 0 0 {name=l296 lab=xb}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1150 1220 0 0 {name=M721 L=0.15 W=40.0 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1170 1190 0 0 {name=l297 lab=plate_br}
+C {lab_pin.sym} 1130 1220 0 0 {name=l298 lab=rng}
+C {lab_pin.sym} 1170 1250 0 0 {name=l299 lab=gb}
+C {lab_pin.sym} 1170 1220 0 0 {name=l300 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1220 0 0 {name=M722 L=0.35 W=80.0 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 1190 0 0 {name=l301 lab=gb}
+C {lab_pin.sym} 1280 1220 0 0 {name=l302 lab=rngb}
+C {lab_pin.sym} 1320 1250 0 0 {name=l303 lab=plate_br}
+C {lab_pin.sym} 1320 1220 0 0 {name=l304 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1450 1220 0 0 {name=M723 L=0.15 W=20.0 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1470 1190 0 0 {name=l305 lab=plate_br}
+C {lab_pin.sym} 1430 1220 0 0 {name=l306 lab=rngb}
+C {lab_pin.sym} 1470 1250 0 0 {name=l307 lab=xb}
+C {lab_pin.sym} 1470 1220 0 0 {name=l308 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1220 0 0 {name=M724 L=0.35 W=40.0 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1190 0 0 {name=l309 lab=xb}
+C {lab_pin.sym} 1580 1220 0 0 {name=l310 lab=rng}
+C {lab_pin.sym} 1620 1250 0 0 {name=l311 lab=plate_br}
+C {lab_pin.sym} 1620 1220 0 0 {name=l312 lab=vdda}

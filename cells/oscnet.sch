@@ -72,12 +72,12 @@ C {lab_pin.sym} 800 230 0 0 {name=l37 lab=dumn}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=osc_enb}
 C {lab_pin.sym} 800 170 0 0 {name=l39 lab=vcm}
 C {lab_pin.sym} 800 200 0 0 {name=l40 lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} 1040 200 0 0 {name=RQP W=1 L=614.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 200 0 0 {name=RQP W=0.69 L=423.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l41 lab=vg1p}
 C {lab_pin.sym} 1040 230 0 0 {name=l42 lab=rqp}
 C {lab_pin.sym} 1020 200 0 0 {name=l43 lab=vssa}
 T {Rq 200k: amplitude with 2 uA} 1070 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RQN W=1 L=614.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RQN W=0.69 L=423.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l44 lab=vg1n}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 lab=rqn}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=vssa}

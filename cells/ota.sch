@@ -15,8 +15,8 @@ C {ipin.sym} -600 -860 0 0 {name=p8 lab=cmi}
 C {iopin.sym} -600 -840 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -600 -820 0 0 {name=p10 lab=vssa}
 T {bias} -400 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -700 0 0 {name=M1 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {mirror unit, 10 uA} -430 -655 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -700 0 0 {name=M1 L=1 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {reference: every unit mirrors 4/3} -430 -655 0 0 0.15 0.15 {}
 C {lab_pin.sym} -380 -730 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -420 -700 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} -380 -670 0 0 {name=l3 lab=vssa}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 660 -730 0 0 {name=l17 lab=vbc}
 C {lab_pin.sym} 620 -700 0 0 {name=l18 lab=vbc}
 C {lab_pin.sym} 660 -670 0 0 {name=l19 lab=shift}
 C {lab_pin.sym} 660 -700 0 0 {name=l20 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 900 -700 0 0 {name=R1 W=1 L=93.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -700 0 0 {name=R1 W=1.41 L=132.17 model=res_high_po spiceprefix=X mult=1}
 T {30k: 0.3 V on the pair drains} 870 -655 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 -730 0 0 {name=l21 lab=shift}
 C {lab_pin.sym} 900 -670 0 0 {name=l22 lab=tail}
@@ -182,7 +182,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=C3 model=cap_mim_m3_1 W=20 
 T {0.83 pF: unity gain} -430 445 0 0 0.15 0.15 {}
 C {lab_pin.sym} -400 370 0 0 {name=l104 lab=outp}
 C {lab_pin.sym} -400 430 0 0 {name=l105 lab=zp}
-C {sky130_fd_pr/res_high_po.sym} -140 400 0 0 {name=R2 W=3 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -140 400 0 0 {name=R2 W=2.85 L=13.24 model=res_high_po spiceprefix=X mult=1}
 T {1.6k: phase margin} -170 445 0 0 0.15 0.15 {}
 C {lab_pin.sym} -140 370 0 0 {name=l106 lab=zp}
 C {lab_pin.sym} -140 430 0 0 {name=l107 lab=xn}
@@ -191,7 +191,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 120 400 0 0 {name=C4 model=cap_mim_m3_1 W=20 L
 T {0.83 pF: unity gain} 90 445 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 370 0 0 {name=l109 lab=outn}
 C {lab_pin.sym} 120 430 0 0 {name=l110 lab=zn}
-C {sky130_fd_pr/res_high_po.sym} 380 400 0 0 {name=R3 W=3 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 400 0 0 {name=R3 W=2.85 L=13.24 model=res_high_po spiceprefix=X mult=1}
 T {1.6k: phase margin} 350 445 0 0 0.15 0.15 {}
 C {lab_pin.sym} 380 370 0 0 {name=l111 lab=zn}
 C {lab_pin.sym} 380 430 0 0 {name=l112 lab=xp}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 400 810 0 0 {name=l136 lab=eref}
 C {lab_pin.sym} 360 840 0 0 {name=l137 lab=vcm}
 C {lab_pin.sym} 400 870 0 0 {name=l138 lab=es2}
 C {lab_pin.sym} 400 840 0 0 {name=l139 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 640 840 0 0 {name=R6 W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 840 0 0 {name=R6 W=1.41 L=169.69 model=res_high_po spiceprefix=X mult=1}
 T {38k: loop bandwidth} 610 885 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 810 0 0 {name=l140 lab=es1}
 C {lab_pin.sym} 640 870 0 0 {name=l141 lab=es2}

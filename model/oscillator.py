@@ -1,6 +1,6 @@
-import warnings
-
 import numpy as np
+
+from . import resonance, spice
 
 
 def rising_crossings(time, signal):
@@ -33,28 +33,14 @@ def frequency(time, signal, start, cycles=16, amplitude=0.05):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def read_columns(path, columns=2):
-    """Numbers written by ngspice's wrdata: time and value pairs."""
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter('error')
-            data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError, UserWarning) as fault:
-        raise ValueError(f'{path}: {fault}') from None
-    if data.shape[0] < 3 or data.shape[1] < columns:
-        raise ValueError(f'{path}: {data.shape[0]} rows of {data.shape[1]} columns')
-    return data
-
-
-def transient(corner, code, folder, name, stop=20e-6, start=6e-6, sources=None):
-    """Frequency of the resonator in oscillator mode at code, from a kick at power-on (Hz)."""
-    from . import resonance, spice
+def transient(corner, rng, code, folder, name, stop=20e-6, start=6e-6, sources=None):
+    """Frequency of the resonator in oscillator mode at range and code, from a kick at power-on (Hz)."""
     half = corner.vdd / 2
     sources = sources or (f'vsrcp sigp 0 dc {half}', f'vsrcn sign 0 dc {half}')
-    body = resonance.converter_body(corner, code, osc_en=corner.vdd, sources=sources)
+    body = resonance.converter_body(corner, rng, code, osc_en=corner.vdd, sources=sources)
     # devices are silent in transient, so a short charge on the first virtual ground starts it
     body += 'ikick vg1p 0 pwl(0 0 20n 0 30n 1u 130n 1u 140n 0)\n'
     control = f'save v(v1p) v(v1n)\ntran 1n {stop} 0 2n\nwrdata {name}.txt v(v1p,v1n)'
     spice.run(spice.deck('nitro-notch resonator in oscillator mode', corner, body, control), folder, name)
-    data = read_columns(folder / f'{name}.txt')
+    data = spice.read_columns(folder / f'{name}.txt')
     return frequency(data[:, 0], data[:, 1], start)

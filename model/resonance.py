@@ -1,33 +1,32 @@
 import numpy as np
 
 from . import spice
-from .oscillator import read_columns
-from .search import CODES, bank_codes
+from .search import bank_codes
 
 SWEEP = (1.0e6, 3.6e6, 301)
+FINE_SPAN = 8e3
+FINE_POINTS = 161
 
 
-def bit_sources(corner, code):
-    """DC sources for the twelve bank bits of a code."""
+def bit_levels(rng, code, vdd):
+    """Levels of the range line and the twelve bank bits for a range and code."""
     bank1, bank2 = bank_codes(code)
-    lines = []
+    levels = {'rng': vdd if rng else 0.0}
     for bank, value in (('b1', bank1), ('b2', bank2)):
         for bit in range(6):
-            level = corner.vdd if value >> bit & 1 else 0.0
-            lines.append(f'v{bank}_{bit} {bank}_{bit} 0 {level}')
-    return '\n'.join(lines)
+            levels[f'{bank}_{bit}'] = vdd if value >> bit & 1 else 0.0
+    return levels
 
 
-def alter_bits(code, vdd):
-    bank1, bank2 = bank_codes(code)
-    lines = []
-    for bank, value in (('b1', bank1), ('b2', bank2)):
-        for bit in range(6):
-            lines.append(f'alter v{bank}_{bit} dc = {vdd if value >> bit & 1 else 0.0}')
-    return '\n'.join(lines)
+def bit_sources(corner, rng, code):
+    return '\n'.join(f'v{net} {net} 0 {level}' for net, level in bit_levels(rng, code, corner.vdd).items())
 
 
-def converter_body(corner, code, osc_en=0.0, sources=None):
+def alter_bits(rng, code, vdd):
+    return '\n'.join(f'alter v{net} dc = {level}' for net, level in bit_levels(rng, code, vdd).items())
+
+
+def converter_body(corner, rng, code, osc_en=0.0, sources=None):
     """The resonator as it converts: bias, input through the 1k source, static DAC and summer.
 
     sources drive the nets sigp and sign; by default a differential AC stimulus about vdd/2."""
@@ -40,10 +39,10 @@ vdda vdda 0 {corner.vdd}
 rsp sigp inp 1k
 rsn sign inn 1k
 vosc osc_en 0 {osc_en}
-{bit_sources(corner, code)}
+{bit_sources(corner, rng, code)}
 xbias ib1 ib2 ib3 vcm vdda 0 bias
-xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en
-+ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 ib1 ib2 ib3 vcm vdda 0 resonator
+xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en rng
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
 vdp dp 0 {corner.vdd}
 vdn dn 0 0
 xdac dp dn vg1p vg1n vdda 0 dac
@@ -75,21 +74,53 @@ def peak(frequency, magnitude):
     return frequency[k] + 0.5 * (left - right) / curve * (frequency[k + 1] - frequency[k])
 
 
-def sweep(corner, codes=tuple(range(CODES)), folder=None):
-    """AC resonance of the resonator in conversion mode at each code (Hz)."""
-    folder = folder or corner.folder / 'resonance'
-    start, stop, points = SWEEP
-    control = []
-    for code in codes:
-        control.append(alter_bits(code, corner.vdd))
-        control.append(f'ac lin {points} {start} {stop}')
-        control.append(f'wrdata code{code}.txt vm(v1p,v1n)')
-    deck = spice.deck('nitro-notch resonator AC resonance at every code', corner,
-                      converter_body(corner, codes[0]), '\n'.join(control))
-    spice.run(deck, folder, 'resonance')
-    found = {}
-    for code in codes:
-        data = read_columns(folder / f'code{code}.txt')
-        found[code] = peak(data[:, 0], data[:, 1])
-    return found
+def damping(frequency, real, imaginary):
+    """Resonance and signed damping 1/Q of a second-order peak from its complex response.
 
+    The phase of s/(s^2 + s w0/Q + w0^2) falls through resonance with slope -2Q/f0 per hertz when
+    the poles are lossy and rises when they gain, whatever the peak's width, so 1/Q is taken as
+    -2/(f0 dphase/df) at the peak."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
+    if not np.all(np.isfinite(response)):
+        raise ValueError('resonance sweep holds a value that is not a number')
+    centre = peak(frequency, np.abs(response))
+    phase = np.unwrap(np.angle(response))
+    k = int(np.clip(np.searchsorted(frequency, centre), 1, len(frequency) - 1))
+    slope = (phase[k] - phase[k - 1]) / (frequency[k] - frequency[k - 1])
+    if slope == 0:
+        raise ValueError('resonance phase is flat: no second-order peak')
+    return centre, -2 / (centre * slope)
+
+
+class Law:
+    """AC resonance of the resonator in conversion mode at (range, code) (Hz), simulated when first asked."""
+
+    def __init__(self, corner, folder=None):
+        self.corner = corner
+        self.folder = folder or corner.folder / 'resonance'
+        self.found = {}
+
+    def __call__(self, rng, code):
+        if (rng, code) not in self.found:
+            start, stop, points = SWEEP
+            name = f'range{rng}_code{code}'
+            deck = spice.deck('nitro-notch resonator AC resonance', self.corner,
+                              converter_body(self.corner, rng, code),
+                              f'ac lin {points} {start} {stop}\nwrdata {name}.txt vm(v1p,v1n)')
+            spice.run(deck, self.folder, name)
+            data = spice.read_columns(self.folder / f'{name}.txt')
+            self.found[rng, code] = peak(data[:, 0], data[:, 1])
+        return self.found[rng, code]
+
+
+def fine(corner, rng, code, centre, folder=None):
+    """Resonance and signed damping at one range and code, from a fine sweep about centre."""
+    folder = folder or corner.folder / 'damping'
+    control = (f'ac lin {FINE_POINTS} {centre - FINE_SPAN} {centre + FINE_SPAN}\n'
+               f'wrdata fine.txt v(v1p,v1n)')
+    deck = spice.deck('nitro-notch resonator damping at the searched code', corner,
+                      converter_body(corner, rng, code), control)
+    spice.run(deck, folder, 'fine')
+    data = spice.read_columns(folder / 'fine.txt', columns=3)
+    return damping(data[:, 0], data[:, 1], data[:, 2])

@@ -2,9 +2,12 @@ import numpy as np
 
 FS = 8e6
 WINDOW = 2048
-TARGET = 1024
 CODES = 127
 TOP = 126
+THRESHOLD = 96
+
+# between the two modes: the oscillator runs about 0.25% below the converting resonance
+TARGET = 1022.5
 
 
 def bank_codes(code):
@@ -23,35 +26,38 @@ def count(frequency, phase=0.3, fs=FS, clocks=WINDOW):
     return int(np.count_nonzero(bits[1:] != bits[:-1]))
 
 
-def calibrate(law, phase=0.3):
-    """The calibration search on an oscillator law(code) -> frequency.
+def calibrate(law, target=TARGET, phase=0.3):
+    """The calibration search on an oscillator law(rng, code) -> frequency; returns rng, code, counts.
 
-    Seven successive-approximation windows from the MSB (a count above the target keeps the bit,
-    which adds capacitance), then an eighth window at the last trial's neighbour; the code whose
-    count lies nearer the target wins, the last trial on a tie.
+    A first window at the threshold code of range 0 picks the range: a count above the target
+    there means the die needs more capacitance than range 0 holds near its top. Then seven
+    successive-approximation windows from the MSB (a count above the target keeps the bit, which
+    adds capacitance), and an eighth window at the last trial's neighbour; the code whose count
+    lies nearer the target wins, the last trial on a tie.
     """
     counts = {}
 
-    def measure(code):
-        counts[code] = count(law(min(code, TOP)), phase)
-        return counts[code]
+    def measure(rng, code):
+        counts[rng, code] = count(law(rng, min(code, TOP)), phase)
+        return counts[rng, code]
 
+    rng = 1 if measure(0, THRESHOLD) > target else 0
     code = 0
     for bit in range(6, -1, -1):
         trial = code | (1 << bit)
-        if measure(trial) > TARGET:
+        if measure(rng, trial) > target:
             code = trial
     last = code | 1
     neighbour = last + 1 if code == last else last - 1
     best = last
     if 0 <= neighbour <= TOP:
-        if abs(measure(neighbour) - TARGET) < abs(counts[last] - TARGET):
+        if abs(measure(rng, neighbour) - target) < abs(counts[rng, last] - target):
             best = neighbour
-    return min(best, TOP), counts
+    return rng, min(best, TOP), counts
 
 
 def landing_margin(code):
-    """Code steps from the chosen code to the nearer end of the range."""
+    """Code steps from the chosen code to the nearer end of its range."""
     if not 0 <= code <= TOP:
         raise ValueError(f'code {code} out of 0..{TOP}')
     return min(code, TOP - code)

@@ -1,6 +1,9 @@
 import os
 import subprocess
+import warnings
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 FATAL = ('error', 'simulation interrupted', 'aborted', 'no such vector', 'doanalyses', 'singular matrix',
@@ -58,8 +61,21 @@ def run(deck_text, folder, name, timeout=1800):
     return log
 
 
-def deck(title, corner, body, control, includes=('spice/resonator.spice',)):
+def deck(title, corner, body, control, includes=()):
     lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     lines += [f'.include "{ROOT / path}"' for path in includes]
     lines += [body.strip(), '.control', 'set num_threads=1', control.strip(), '.endc', '.end', '']
     return '\n'.join(lines)
+
+
+def read_columns(path, columns=2):
+    """Numbers written by ngspice's wrdata: time and value pairs."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter('error')
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as fault:
+        raise ValueError(f'{path}: {fault}') from None
+    if data.shape[0] < 3 or data.shape[1] < columns:
+        raise ValueError(f'{path}: {data.shape[0]} rows of {data.shape[1]} columns')
+    return data
