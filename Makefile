@@ -4,12 +4,14 @@ CORE_LEAVES := ota capbank oscnet
 CONFIG := signoff/nitro_notch.toml
 CORE_CONFIG := signoff/resonator.toml
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := ota banks resnet
 
-.PHONY: all netlist core test signoff check tone clean
+.PHONY: all netlist layout test signoff check tone clean
 
 all: tone
 
-netlist: $(NETLISTS) build/core/resonator.spice
+netlist: $(NETLISTS) build/core/resonator.spice build/core/resonator_loaded.spice
 
 build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -21,13 +23,31 @@ build/core/resonator.spice: spice/resonator.spice $(CORE_LEAVES:%=build/xschem/%
 	@mkdir -p build/core
 	cat $^ > $@
 
-tone: netlist
+# the same with the estimated wire loads inside the resonator, for the modulator's schematic runs
+build/core/resonator_loaded.spice: build/core/resonator.spice spice/wire_loads.spice
+	sed '/^\.ends resonator/e grep -v "^\*" spice/wire_loads.spice' build/core/resonator.spice > $@
+
+layout: build/layout/resonator.gds
+
+# each block's script writes its cells under build/BLOCK; the core's script places and wires them
+build/layout/resonator.gds: layout/resonator.tcl $(BLOCKS:%=layout/%.tcl)
+	@mkdir -p build
+	rm -f $@ $(BLOCKS:%=build/%/%.gds)
+	for block in $(BLOCKS); do \
+	    $(MAGIC) layout/$$block.tcl > build/$$block.log 2>&1; \
+	    test -s build/$$block/$$block.gds || { echo "layout: $$block not drawn, see build/$$block.log"; exit 1; }; \
+	done
+	$(MAGIC) layout/resonator.tcl > build/layout.log 2>&1
+	@test -s $@ || { echo "layout: no $@, see build/layout.log"; exit 1; }
+
+tone: netlist layout
 	signoff sim $(CONFIG) tone --corner tt
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 check: test signoff

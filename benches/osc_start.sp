@@ -18,8 +18,8 @@ inoise vg1p vg1n dc 0 ac 1 trrandom(2 10n 0 {noise_sd})
 
 .control
 * operating point at full supply for .noise, the ramp for the transient
-* noise density at vg1 that gives the resonator's own output noise; the kit's poly resistors are
-* silent in .noise, so this underestimates the noise and the start time is pessimistic
+* noise density at vg1 that gives the resonator's own output noise, its resistors included
+* (res_high_po is noisy under the sign-off models, resistor_noise bench)
 noise v(v1p,v1n) inoise lin 2 1.99meg 2.01meg
 setplot noise1
 let density = inoise_spectrum[0]

@@ -21,13 +21,15 @@ built yet.
      - serious
      - 7-bit code: bank 1 takes (code + 1) >> 1 and bank 2 takes code >> 1, so each step moves f
        by half a bank step; seven successive-approximation windows and a nearest-code window.
-     - ``tests/test_search.py`` sweeps the RC factor from 0.78 to 1.27 (worst 0.30% against the review's 0.45%);
-       row ``resonance`` (osc_trim) at every corner.
+     - ``tests/test_search.py`` sweeps the RC factor from 0.73 to 1.35 with the range window and a
+       0.25% oscillator pulling (worst 0.40% in oscillator mode and 0.44% converting, against the
+       review's 0.45%); row ``resonance`` (osc_trim) at every corner.
    * - Finite amplifier bandwidth pulls f0 2.5 to 4.5% low; with the bank centred on 1/(RC) the
        search at ss_cold ends on code 0 with about 1% error.
      - serious
-     - Nominal placement taken from the transistor AC resonance so that ss_cold and ff_hot land at
-       least 4 code steps from the ends; the amplifier is designed for 120 MHz at ss_cold.
+     - Nominal placement taken from the transistor AC resonance so that every corner lands at
+       least 4 code steps inside its range. The 120 MHz amplifier at ss_cold was not reached
+       (see finding 12).
      - Project row ``trim_landing`` (osc_trim prints the landing margin, and the AC resonance at
        codes 0 and 126) at every corner.
    * - Both integrators invert and Rf is crossed, so a straight Ra gives the a path the wrong sign
@@ -85,6 +87,35 @@ built yet.
        so a high-RC die cannot be centred from about room temperature to 125 C (and a low-RC die
        near -40 C). The locked corners pair high RC only with cold and low RC only with hot.
      - serious
-     - Still open: a coarse range bit that switches resistor segments is the proposed fix. It
-       changes the architecture and is not built.
-     - Listed in ``signoff/pending`` (``range_coverage``); no run covers it yet.
+     - Each bank half has a fixed part of 79 units (0.63 C0) and a range plate of 40 units
+       (0.32 C0) switched by rng; the search's first window at code 96 of range 0 picks the range.
+     - Project rows ``trim_landing_slow_hot`` and ``trim_landing_fast_cold`` (osc_trim through
+       ``at``); ``tests/test_search.py`` (every RC factor lands 4 steps or more inside a range).
+   * - The modulus margin at unity quantizer gain in the design's own units restates the declared
+       scale, not the circuit.
+     - serious
+     - The margin is to be taken at the effective quantizer gain of the model's own -6 dBFS run,
+       with a and b re-optimised and three attempts recorded.
+     - Not built yet (model).
+   * - The first cut's amplifiers spread 72 to 148 MHz, so one Rz leaves the resonator gaining
+       (Q of -88) at some corners, which costs about 3 dB at some tone placements.
+     - serious
+     - Amplifier currents raised by a third, Rz set between the slowest and fastest corners, and a
+       signed damping measured from the phase slope through resonance. The 120 MHz target was not
+       reached: more current made the common-mode loops unstable at ss_cold (see the design notes).
+     - Project row ``damping`` at every corner, and ``damping_slow_hot``, ``damping_fast_cold``
+       through ``at``; it is met except at ss_cold (listed in ``signoff/pending``).
+   * - amp_cmfb's private copy of the integrators had drifted from the resonator, and an extracted
+       core hides each amplifier's common-mode loop.
+     - serious
+     - cmo and cmi of each amplifier are ports of the core, joined in the modulator; amp_cmfb opens
+       them on two instances of the resonator itself; osc_start injects at the vg1 ports.
+     - amp_cmfb, osc_start and every core bench instantiate the resonator.
+   * - res_high_po was taken as silent in .noise.
+     - minor
+     - Under the sign-off models it is noisy; the notes and the start-up bench are corrected.
+     - ``benches/resistor_noise.sp`` (40.2 kohm: 25.8 nV/rtHz, 4kTR).
+   * - The drift and the RC spread used the resistor's first-order coefficient only.
+     - minor
+     - Both coefficients are in the crossings; the recalibration step is for the datasheet.
+     - Crossing runs in the design notes; the drift run is not built yet (model).

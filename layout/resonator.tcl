@@ -38,7 +38,7 @@ set resnet_y [expr {$bank_y - $band - $resnet_height}]
 
 # routing grid
 set trunk_width 1.6
-set trunk_pitch 3.6
+set trunk_pitch 4.4
 set drop_width 0.4
 set spine_width 4.0
 
@@ -195,7 +195,8 @@ set right_outer [expr {$ota2_x + $ota_width + 10.0}]
 set resnet_left [expr {$resnet_x - 6.0}]
 set resnet_right [expr {$resnet_x + $resnet_width + 6.0}]
 
-# trunk rows: above the banks and in the band between the banks and resnet
+# trunk rows: above the banks and in the band between the banks and resnet; in the band the
+# virtual grounds lie farthest from the outputs, with vcm and the lead nodes between them
 set top_row [expr {$bank_y + $bank_height + 6.0}]
 set band_row [expr {$bank_y - 4.0}]
 proc row {base k direction} {
@@ -218,59 +219,59 @@ trunk [row $band_row 1 -1] [list $n1 $n2 $n3] vg1n
 # first integrator's outputs
 set p1 [side_exit ota1 outp [expr {$left_inner - 40.0}]]
 set p2 [side_exit resnet v1p [expr {$resnet_right + 2.0}]]
-trunk [row $band_row 2 -1] [list $p1 $p2] v1p
+trunk [row $band_row 9 -1] [list $p1 $p2] v1p
 
 set n1 [side_exit ota1 outn [expr {$left_inner - 36.0}]]
 set n2 [side_exit resnet v1n [expr {$resnet_left - 2.0}]]
-trunk [row $band_row 3 -1] [list $n1 $n2] v1n
+trunk [row $band_row 10 -1] [list $n1 $n2] v1n
 
 # second integrator's virtual ground
 set p1 [side_exit ota2 inp [expr {$right_outer + 0.0}]]
 set p2 [edge_exit banks vg2p -1]
 set p3 [side_exit resnet vg2p [expr {$resnet_left - 4.0}]]
-trunk [row $band_row 4 -1] [list $p1 $p2 $p3] vg2p
+trunk [row $band_row 2 -1] [list $p1 $p2 $p3] vg2p
 
 set n1 [side_exit ota2 inn [expr {$right_outer + 4.0}]]
 set n2 [edge_exit banks vg2n 1]
 set n3 [side_exit resnet vg2n [expr {$resnet_right + 4.0}]]
 trunk [row $top_row 1 1] [list $n1 $n2]
-trunk [row $band_row 5 -1] [list $n1 $n3] vg2n
+trunk [row $band_row 3 -1] [list $n1 $n3] vg2n
 
 # second integrator's outputs
 set p1 [side_exit ota2 outp [expr {$right_inner + 40.0}]]
 set p2 [side_exit resnet v2p [expr {$resnet_right + 6.0}]]
-trunk [row $band_row 6 -1] [list $p1 $p2] v2p
+trunk [row $band_row 11 -1] [list $p1 $p2] v2p
 
 set n1 [side_exit ota2 outn [expr {$right_inner + 36.0}]]
 set n2 [side_exit resnet v2n [expr {$resnet_left - 6.0}]]
-trunk [row $band_row 7 -1] [list $n1 $n2] v2n
+trunk [row $band_row 12 -1] [list $n1 $n2] v2n
 
 # lead resistors to the banks' output plates
 set a1 [edge_exit banks z1n 1]
-set a2 [list [expr {$left_inner - 28.0}] [row $band_row 8 -1]]
+set a2 [list [expr {$left_inner - 28.0}] [row $band_row 5 -1]]
 set a3 [edge_exit resnet z1n 1]
 trunk [row $top_row 2 1] [list $a1 $a2]
-trunk [row $band_row 8 -1] [list $a2 $a3]
+trunk [row $band_row 5 -1] [list $a2 $a3]
 
 set b1 [edge_exit banks z1p -1]
 set b2 [edge_exit resnet z1p 1]
-trunk [row $band_row 9 -1] [list $b1 $b2]
+trunk [row $band_row 6 -1] [list $b1 $b2]
 
 set c1 [edge_exit banks z2n -1]
 set c2 [edge_exit resnet z2n 1]
-trunk [row $band_row 10 -1] [list $c1 $c2]
+trunk [row $band_row 7 -1] [list $c1 $c2]
 
 set d1 [edge_exit banks z2p 1]
-set d2 [list [expr {$right_inner + 28.0}] [row $band_row 11 -1]]
+set d2 [list [expr {$right_inner + 28.0}] [row $band_row 8 -1]]
 set d3 [edge_exit resnet z2p 1]
 trunk [row $top_row 3 1] [list $d1 $d2]
-trunk [row $band_row 11 -1] [list $d2 $d3]
+trunk [row $band_row 8 -1] [list $d2 $d3]
 
 # common mode reference
 set m1 [side_exit ota1 vcm [expr {$left_inner - 32.0}]]
 set m2 [side_exit ota2 vcm [expr {$right_inner + 32.0}]]
 set m3 [side_exit resnet vcm [expr {$resnet_left - 10.0}]]
-trunk [row $band_row 12 -1] [list $m1 $m2 $m3] vcm
+trunk [row $band_row 4 -1] [list $m1 $m2 $m3] vcm
 
 # ports that one block alone uses
 stub ota1 cmo 4.0 cmo1

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.oscillator import frequency, read_columns, rising_crossings
+from model.oscillator import frequency, rising_crossings
+from model.spice import read_columns
 
 
 def sine(freq, amplitude=0.3, stop=40e-6, step=1e-9, offset=0.0):

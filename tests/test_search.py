@@ -1,30 +1,45 @@
 import numpy as np
 import pytest
 
-from model.search import FS, TARGET, TOP, bank_codes, calibrate, count, landing_margin
+from model.search import FS, TARGET, THRESHOLD, TOP, bank_codes, calibrate, count, landing_margin
 
 QUARTER = FS / 4
 
 
-def bank_law(rc_factor, placement=1.01, pulling=0.965):
-    """Resonance of two integrators whose banks hold 0.75 C0 plus n C0/126, RC scaled by rc_factor."""
-    def law(code):
+PULLING = -0.0025
+
+
+def bank_law(rc_factor, placement=1.03, pulling=PULLING):
+    """Oscillator of two integrators whose halves hold 79 units, 40 more in range 1, and the bank's
+    bits, in units of C0/126, with RC scaled by rc_factor."""
+    def law(rng, code):
         bank1, bank2 = bank_codes(code)
-        c1 = 0.75 + bank1 / 126
-        c2 = 0.75 + bank2 / 126
-        return QUARTER * pulling / (placement * rc_factor * np.sqrt(c1 * c2))
+        c1 = (79 + 40 * rng + bank1) / 126
+        c2 = (79 + 40 * rng + bank2) / 126
+        return QUARTER * (1 + pulling) / (placement * rc_factor * np.sqrt(c1 * c2))
     return law
 
 
-def test_count_at_quarter_rate_is_target():
-    assert count(QUARTER) == TARGET
-    assert count(QUARTER, phase=1.1) == TARGET
+def on_target(code_at_target, slope=0.0025):
+    """A range-0 law that falls with code and crosses the count target at code_at_target."""
+    return lambda rng, code: QUARTER * TARGET / 1024 * (1 + slope * (code_at_target - code) - 0.3 * rng)
+
+
+def test_count_at_quarter_rate():
+    assert count(QUARTER) == 1024
+    assert count(QUARTER, phase=1.1) == 1024
 
 
 def test_count_scales_with_frequency():
-    assert count(QUARTER / 2) == TARGET // 2
-    assert abs(count(QUARTER * 1.01) - TARGET * 1.01) <= 1
-    assert abs(count(QUARTER * 0.97) - TARGET * 0.97) <= 1
+    assert count(QUARTER / 2) == 512
+    assert abs(count(QUARTER * 1.01) - 1024 * 1.01) <= 1
+    assert abs(count(QUARTER * 0.97) - 1024 * 0.97) <= 1
+
+
+def test_target_lies_between_the_modes():
+    # the oscillator runs below the converting resonance, so the target sits under 1024
+    assert 1020 < TARGET < 1024
+    assert TARGET != int(TARGET)
 
 
 @pytest.mark.parametrize('bad', [0.0, -1e6, float('nan'), float('inf')])
@@ -45,34 +60,52 @@ def test_bank_split():
 
 
 def test_search_finds_known_code():
-    # falls 0.25% a step and crosses fs/4 at 40.3: code 40 is the nearer
-    def law(code):
-        return QUARTER * (1 + 0.0025 * (40.3 - code))
-    code, counts = calibrate(law)
-    assert code == 40
-    assert len(counts) >= 7
+    rng, code, counts = calibrate(on_target(40.3))
+    assert (rng, code) == (0, 40)
+    assert len(counts) >= 8
 
 
 def test_search_follows_larger_capacitance_downwards():
     # a law rising with code would be a swapped sign; the search must then run to an end
-    code, _ = calibrate(lambda c: QUARTER * (1 + 0.0025 * (c - 40.3)))
+    rng, code, _ = calibrate(lambda r, c: QUARTER * (1 + 0.0025 * (c - 40.3)))
     assert code in (0, TOP)
     assert code != 40
 
 
+def test_range_window_picks_range_one_for_a_fast_die():
+    law = bank_law(0.78)
+    assert count(law(0, THRESHOLD)) > TARGET
+    rng, code, counts = calibrate(law)
+    assert rng == 1
+    assert (0, THRESHOLD) in counts
+
+
+def test_range_window_keeps_range_zero_for_a_slow_die():
+    law = bank_law(1.3)
+    assert count(law(0, THRESHOLD)) < TARGET
+    assert calibrate(law)[0] == 0
+
+
 def test_search_ends():
-    assert calibrate(lambda c: QUARTER * 1.5 * (1 - 0.001 * c))[0] == TOP
-    assert calibrate(lambda c: QUARTER * 0.6 * (1 - 0.005 * c))[0] == 0
+    assert calibrate(lambda r, c: QUARTER * 1.5 * (1 - 0.001 * c))[1:2] == (TOP,)
+    assert calibrate(lambda r, c: QUARTER * 0.6 * (1 - 0.005 * c))[1:2] == (0,)
 
 
 def test_rc_factor_sweep_error():
-    worst = 0.0
-    for rc_factor in np.linspace(0.78, 1.27, 981):
+    # RC from the fast die at -40 C to the slow die at 125 C, with a 0.25% oscillator pulling
+    worst_oscillator = worst_converting = 0.0
+    narrowest = TOP
+    for rc_factor in np.linspace(0.73, 1.35, 1241):
         law = bank_law(rc_factor)
-        code, _ = calibrate(law)
-        worst = max(worst, abs(law(code) / QUARTER - 1))
-    print(f'worst resonance error over RC factor 0.78 to 1.27: {100 * worst:.3f}%')
-    assert worst <= 0.0045
+        rng, code, _ = calibrate(law)
+        worst_oscillator = max(worst_oscillator, abs(law(rng, code) / QUARTER - 1))
+        worst_converting = max(worst_converting, abs(law(rng, code) / (1 + PULLING) / QUARTER - 1))
+        narrowest = min(narrowest, landing_margin(code))
+    print(f'worst error over RC factor 0.73 to 1.35: oscillator {100 * worst_oscillator:.3f}%, '
+          f'converting {100 * worst_converting:.3f}%, narrowest landing {narrowest} steps')
+    assert worst_oscillator <= 0.0045
+    assert worst_converting <= 0.0045
+    assert narrowest >= 4
 
 
 def test_landing_margin_either_end():

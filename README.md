@@ -5,12 +5,13 @@ receive channel of a microcontroller on SKY130 (sky130A, 1.8 V devices). It conv
 input centred on 2 MHz into a 1-bit stream at fs = 8 MHz, with a 62.5 kHz signal band (an
 oversampling ratio of 64), over a 1.62 to 1.98 V supply and -40 to 125 C.
 
-The loop filter is one active-RC resonator of two fully differential integrators. A StrongARM
-comparator samples a passive summing node that weighs the first integrator's output against a
+The loop filter is one active-RC resonator of two fully differential integrators, drawn and
+extracted as one core (below). A StrongARM comparator samples a passive summing node that weighs the first integrator's output against a
 direct DAC term (T3), and the feedback DAC returns the bit to the first integrator 1.5 clock periods
 after the sample. At power-up the resonator is switched to oscillate, the comparator's transitions
 are counted, and a successive-approximation search over the two 6-bit capacitor banks places the
-resonance on fs/4.
+resonance on fs/4. A first window at code 96 picks one of two capacitor ranges (rng), so that a
+high-RC die at 125 C and a low-RC die at -40 C both calibrate.
 
 ```
             Rin  gate         integrator 1                R2        integrator 2
@@ -26,40 +27,47 @@ resonance on fs/4.
 
 ## Results
 
-All figures are schematic simulations (transistors, junction areas, estimated wire loads) from one
-`signoff run signoff/nitro_notch.toml` of this tree, at the corners tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). The amp_swing
+Figures from one `signoff run signoff/nitro_notch.toml` of this tree (schematic: transistors,
+junction areas, the core's estimated wire loads) at the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low), and from one
+`signoff run signoff/resonator.toml` (extracted: the drawn core, capacitance only). The amp_swing
 rows run at 1.62 V and -40 C at each process corner. The limits are the specification's, locked in
-`signoff/nitro_notch.limits.toml`. The rows from pulse down are the project's own checks from the
-design review (doc/design_review.rst).
+`signoff/nitro_notch.limits.toml` and `signoff/resonator.limits.toml`; the rows from pulse down are
+the project's own checks from the design review (doc/design_review.rst).
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| amplifier 1 / 2 DC gain in the resonator (dB) | amp_loop | >= 60 | 70.1 / 70.3 | 69.7 / 70.1 | 61.7 / 61.2 |
-| amplifier 1 / 2 unity-gain frequency (MHz) | amp_loop | >= 40 | 103 / 104 | 72.2 / 72.4 | 148 / 149 |
-| amplifier 1 / 2 phase margin (deg) | amp_loop | >= 55 | 73.8 / 74.0 | 75.8 / 76.1 | 70.6 / 71.0 |
-| amplifier 1 / 2 common-mode loop phase margin (deg) | amp_cmfb | >= 45 | 69.1 / 65.2 | 69.7 / 65.1 | 63.4 / 59.2 |
-| output gap to ground, worst (V) | amp_swing | <= 0.25 | 0.190 | 0.177 | 0.206 |
-| output gap to the supply, worst (V) | amp_swing | <= 0.25 | 0.211 | 0.199 | 0.225 |
-| comparator, 1 mV to retimed decision (ns) | comp_resolve | <= 10 | 1.29 | 2.71 | 0.86 |
-| comparator offset sigma, 30 samples (mV) | comp_offset | <= 5 (stretch) | 2.69 | | |
-| oscillator error from fs/4 at the searched code (%) | osc_trim | <= 0.6 | 0.050 | 0.128 | 0.035 |
-| searched code | osc_trim, tone | | 53 | 4 | 121 |
-| tone gain, 2 MHz at -6 dBFS, 256 cycles (dB) | tone | +-1.5 | 0.019 | 0.005 | -0.274 |
-| supply current while converting (mA) | tone | <= 3 at tt | 0.855 | 0.568 | 1.377 |
-| bias settling after 1 us / 1 ms supply ramps (us) | bias_start | <= 20 | 0.41 / 0 | 0.66 / 0 | 0.33 / 0 |
-| oscillator start from a supply ramp (us) | osc_start | <= 100 | 2.84 | 4.19 | 2.29 |
-| modulus margin, SNDR, model agreement | model, tone | | not built | | |
-| pulse at 2 Ts (mV), then 3 to 6 Ts over 2 Ts | pulse | >= 20; 0, -1, 0, +1 (+-0.25) | 477; 0.03, -1.01, -0.02, 1.005 | | |
-| code steps to the nearer end | osc_trim | >= 4 | 53 | 4 | 5 |
-| converting AC resonance from fs/4 (%) | osc_trim | <= 0.6 | 0.306 | 0.359 | 0.274 |
-| oscillator-mode pulling (%) | osc_trim | | -0.257 | -0.243 | -0.298 |
-| oscillator shift from input tone and blocker (%) | osc_inject | <= 0.05 | 0.0001 | | |
+| Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| amplifier 1 / 2 DC gain in the resonator (dB) | amp_loop | schematic | >= 60 | 70.8 / 70.9 | 70.8 / 71.0 | 62.6 / 61.9 |
+| amplifier 1 / 2 unity-gain frequency (MHz) | amp_loop | schematic | >= 40 | 137 / 139 | 99.8 / 100 | 195 / 196 |
+| amplifier 1 / 2 phase margin (deg) | amp_loop | schematic | >= 55 | 80.8 / 80.9 | 83.8 / 84.1 | 76.5 / 76.9 |
+| amplifier 1 phase margin in the drawn core (deg) | amp_loop | extracted | >= 55 | 92.0 | 88.2 | no crossing found (open) |
+| amplifier 1 / 2 common-mode loop phase margin (deg) | amp_cmfb | schematic | >= 45 | 62.3 / 58.0 | 57.8 / 51.8 | 58.0 / 55.2 |
+| output gap to ground, worst (V) | amp_swing | schematic | <= 0.25 | 0.211 | 0.198 | 0.229 |
+| output gap to the supply, worst (V) | amp_swing | schematic | <= 0.25 | 0.233 | 0.221 | 0.247 |
+| comparator, 1 mV to retimed decision (ns) | comp_resolve | schematic | <= 10 | 1.29 | 2.71 | 0.86 |
+| comparator offset sigma, 30 samples (mV) | comp_offset | schematic | <= 5 (stretch) | 2.69 | | |
+| oscillator error from fs/4 at the searched code (%) | osc_trim | schematic | <= 0.6 | 0.202 | 0.272 | 0.022 |
+| searched range and code | osc_trim, tone | schematic | | 0, 86 | 0, 27 | 1, 85 |
+| tone gain, 2 MHz at -6 dBFS, 256 cycles (dB) | tone | schematic | +-1.5 | -0.248 | 0.005 | 0.019 |
+| supply current while converting (mA) | tone | schematic | <= 3 at tt | 1.098 | 0.741 | 1.765 |
+| bias settling after supply ramps, worst (us) | bias_start | schematic | <= 20 | | 0.66 | |
+| oscillator start from a supply ramp (us) | osc_start | schematic | <= 100 | 2.55 | 3.96 | 1.76 |
+| pulse at 2 Ts (mV), then 3 to 6 Ts over 2 Ts, 10 mismatch samples | pulse | schematic | >= 20; 0, -1, 0, +1 (+-0.25) | 477 to 480; 0.030 to 0.038, -1.017 to -1.009, -0.036 to -0.019, 0.996 to 1.010 | | |
+| code steps to the nearer end of the range | osc_trim | schematic | >= 4 | 40 | 27 | 41 |
+| converting AC resonance from fs/4 (%) | osc_trim | schematic | <= 0.6 | 0.062 | 0.062 | 0.316 |
+| signed damping 1/Q of the converting resonator | osc_trim | schematic | -0.0033 to 0.0125 | 0.0051 | -0.0053 (open) | 0.0121 |
+| oscillator-mode pulling (%) | osc_trim | schematic | | -0.258 | -0.326 | -0.269 |
+| oscillator shift from input tone and blocker (%) | osc_inject | schematic | <= 0.05 | 0.0000 | | |
+| slow hot crossing (ss_cold at 125 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | 0; 6.98; 7.31; -0.0041 (all open) | |
+| fast cold crossing (ff_hot at -40 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | | 11; 0.136; 0.124; 0.0093 |
 
+The drawn core (doc/layout.png, 984 x 511 um) passes DRC in both decks and LVS (361 devices, 34
+ports), and the planted layout fault (tests/faults/ota1_inputs_swapped.patch) is caught by LVS.
 The supply current at ss_cold and ff_hot is printed by the tone bench but held only at tt, where the
-specification sets it. The pulse bench holds the code that the search picks at tt, and osc_inject
-runs at tt. The loop model, the calibration logic and the drawn core are not built yet, so their
-rows are open.
+specification sets it. The pulse bench holds the range and code that the search picks at tt, and
+osc_inject runs at tt.
+
+![The drawn resonator core: amplifiers left and right, the common-centroid banks in the middle, resistors and oscnet below](doc/layout.png)
 
 ## Use
 
@@ -67,33 +75,39 @@ Two commands do everything from a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, runs the calibration search and then the whole modulator on transistors at tt with a 2 MHz, -6 dBFS tone, and prints the tone's gain, the supply current and the searched code |
-| `make check` | the tests: pytest on the model and measurement code, then `signoff run signoff/nitro_notch.toml` |
+| `make` | netlists every schematic, draws the core, runs the calibration search and then the whole modulator on transistors at tt with a 2 MHz, -6 dBFS tone, and prints the tone's gain, the supply current, the range and the searched code |
+| `make check` | the tests: pytest on the model and measurement code, then `signoff run` of signoff/resonator.toml (the drawn core) and of signoff/nitro_notch.toml (the modulator) |
 
 `bash .ci/run` installs what the project uses and calls `make check`.
 
-The project needs xschem, ngspice, Python 3 with numpy and pytest, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff runs every bench at the
-corners of the specification and judges each figure against its limit. Only `SIGNOFF PASS`, the last
-line of its output, is signed off. While the open items of `signoff/pending` remain, the run ends
-`SIGNOFF OPEN`.
+The project needs xschem, ngspice, Magic, netgen, KLayout, Python 3 with numpy and pytest, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff runs every
+bench at the corners of the specification and judges each figure against its limit; for the drawn
+core it also runs DRC in KLayout's and Magic's decks, LVS and the extraction. Only `SIGNOFF PASS`,
+the last line of its output, is signed off. While the open items of `signoff/pending` remain, a run
+ends `SIGNOFF OPEN`.
 
 ## Tree
 
 | Folder | Holds |
 |---|---|
 | cells/ | xschem leaf cells: ota, capbank, oscnet, dac, summer, comparator, timing, bias |
-| spice/ | hand-written levels: resonator, modulator |
+| spice/ | hand-written levels: resonator (with its resistor chains), modulator, and the wire-load estimates of the schematic runs |
+| layout/ | Magic Tcl: ota.tcl, banks.tcl (both banks in one common-centroid array), resnet.tcl (resistors, input gates, oscnet), and resonator.tcl, which places and wires them |
 | benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone) |
 | model/ | the calibration search and its simulation and measurement code |
-| signoff/ | configuration, the locked limits copy, the list of open items |
-| doc/ | design review table, design notes |
+| signoff/ | both configurations, the locked limits copies, the list of open items |
+| doc/ | design review table, design notes, layout.png (written by doc/plot_layout.py) |
 | tests/ | pytest for the model and measurement code; tests/faults/ holds the planted faults |
 
 ## Status
 
-This is the first complete cut. Every analog block is transistors and the modulator converts at tt.
-Not built yet, and listed in `signoff/pending`: the loop model (modulus margin, SNDR, noise, duty,
-drift, model agreement), the calibration logic with its bench and flow, the drawn and extracted
-resonator core, and the planted faults that go with those parts. The capacitor banks do not cover a
-high-RC die at 125 C or a low-RC die at -40 C (see doc/design_review.rst).
+Every analog block is transistors, the core is drawn, passes DRC and LVS and is extracted, and the
+modulator converts at every locked corner. The modulator's benches still simulate the schematic
+core with estimated wire loads, because the extracted core (every transistor finger a device) runs
+its transients about 25 times slower; the extracted core is judged by its own configuration. Open,
+and listed in `signoff/pending` with figures: the damping at ss_cold, the oscillator at the slow hot
+crossing (its common-mode loops keep only about 30 degrees there), amp_loop at ff_hot on the
+extracted core, the loop model, the calibration logic with its bench and flow, and the planted faults
+that go with those parts. doc/design_notes.rst records each failure with its cause, and the runs
+at the crossings of the specification's ranges.
