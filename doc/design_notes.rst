@@ -185,3 +185,92 @@ Resistor noise
    Under the sign-off models res_high_po is noisy in .noise: 40.2 kohm gives 25.8 nV/rtHz at
    27 C, exactly 4kTR (resistor_noise bench at tt). The first cut's note that the poly resistors
    are silent, and the start-up bench's comment, held only for the kit copy without noise.
+
+Crossed corners
+   Each block's shortest bench ran once, outside CI, at the crossings of the specification's
+   ranges (signoff sim with the crossings added as corners to a scratch copy of the
+   configuration, schematic). osc_trim at the slow hot and fast cold crossings comes from the
+   rows that CI runs through ``at``. The common-mode loops fail at three crossings, and at the two
+   hot ones with 1.62 V the oscillator then runs 7 to 10% below its AC resonance, so calibration
+   fails there; the amplifier of the first cut also misses at the two hot ones (48.4 / 43.3 and
+   37.3 / 35.6 deg). The loops' compensation is the open fix, and ``signoff/pending`` lists it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Crossing
+        - Figure
+        - Result
+      * - amp_loop
+        - slow hot
+        - gain / UGF / PM, amplifier 1
+        - 68.4 dB / 98 MHz / 81.9 deg: pass
+      * - amp_loop
+        - fast cold
+        - gain / UGF / PM, amplifier 1
+        - 72.2 dB / 196 MHz / 80.1 deg: pass
+      * - amp_loop
+        - fast low hot
+        - gain / UGF / PM, amplifier 2
+        - 60.4 dB / 172 MHz / 74.3 deg: pass
+      * - amp_loop
+        - slow RC low
+        - gain / UGF / PM, amplifier 1
+        - 71.7 dB / 188 MHz / 75.8 deg: pass
+      * - amp_loop
+        - fast RC high
+        - gain / UGF / PM, amplifier 1
+        - 69.2 dB / 104 MHz / 84.9 deg: pass
+      * - amp_cmfb
+        - slow hot
+        - common-mode PM, amplifiers 1 / 2
+        - 30.8 / 28.6 deg: fail
+      * - amp_cmfb
+        - fast cold
+        - common-mode PM, amplifiers 1 / 2
+        - 68.6 / 65.3 deg: pass
+      * - amp_cmfb
+        - fast low hot
+        - common-mode PM, amplifiers 1 / 2
+        - 23.2 / 27.4 deg: fail
+      * - amp_cmfb
+        - slow RC low
+        - common-mode PM, amplifiers 1 / 2
+        - 40.7 / 35.7 deg: fail
+      * - amp_cmfb
+        - fast RC high
+        - common-mode PM, amplifiers 1 / 2
+        - 70.9 / 67.3 deg: pass
+      * - comp_resolve
+        - all five
+        - 1 mV to retimed decision
+        - 0.81 to 1.98 ns: pass
+      * - bias_start
+        - all five
+        - settling after supply ramps
+        - 0.25 to 0.58 us: pass
+      * - osc_start
+        - all five
+        - start from a supply ramp
+        - 2.0 to 3.8 us: pass
+      * - osc_trim
+        - slow hot
+        - landing, oscillator and converting error, damping
+        - 0 steps, 6.98 %, 7.31 %, -0.0041: fail
+      * - osc_trim
+        - fast cold
+        - landing, oscillator and converting error, damping
+        - 11 steps, 0.136 %, 0.124 %, 0.0093: pass
+      * - osc_trim
+        - fast low hot
+        - landing, oscillator and converting error, damping
+        - 56 steps, 9.24 %, 9.88 %, 0.0085: fail
+      * - osc_trim
+        - slow RC low
+        - landing, oscillator and converting error, damping
+        - 16 steps, 0.070 %, 0.289 %, 0.0104: pass
+      * - osc_trim
+        - fast RC high
+        - landing, oscillator and converting error, damping
+        - 19 steps, 0.033 %, 0.265 %, -0.0009: pass

@@ -106,8 +106,8 @@ Every analog block is transistors, the core is drawn, passes DRC and LVS and is 
 modulator converts at every locked corner. The modulator's benches still simulate the schematic
 core with estimated wire loads, because the extracted core (every transistor finger a device) runs
 its transients about 25 times slower; the extracted core is judged by its own configuration. Open,
-and listed in `signoff/pending` with figures: the damping at ss_cold, the oscillator at the slow hot
-crossing (its common-mode loops keep only about 30 degrees there), amp_loop at ff_hot on the
-extracted core, the loop model, the calibration logic with its bench and flow, and the planted faults
-that go with those parts. doc/design_notes.rst records each failure with its cause, and the runs
-at the crossings of the specification's ranges.
+and listed in `signoff/pending` with figures: the damping at ss_cold, the common-mode loops at three
+crossings of the specification's ranges (which stop calibration at both process corners at 1.62 V
+and 125 C), amp_loop at ff_hot on the extracted core, the loop model, the calibration logic with its
+bench and flow, and the planted faults that go with those parts. doc/design_notes.rst records each
+failure with its cause, and the runs at the crossings.
