@@ -62,7 +62,7 @@ Phase-lead resistor (first cut)
    With Rz = 690 ohm (1/(2 pi UGF C) at tt) the pulse response at tt still grew, reading
    1, 0.05, -1.04, -0.04, +1.06 (pulse, tt). The bank's switches and the virtual ground's
    parasitics add lag. Rz = 1 kohm gives 1, 0.03, -1.01, -0.02, +1.005. One fixed Rz cannot follow
-   the amplifiers' bandwidth (72 MHz at ss_cold to 149 MHz at ff_hot, amp_loop), so |Q| read from
+   the amplifiers' bandwidth (72 MHz at ss_cold to 149 MHz at ff_hot, amp_loop), so \|Q\| read from
    the width of the AC resonance that osc_trim sweeps, at the searched code, is 244 at tt but 88 at
    ss_cold and 75 at ff_hot, under the 100 of the budget. The loop model will show what that costs
    in SNDR.
