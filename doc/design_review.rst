@@ -1,9 +1,10 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, each time by reviewers who had no part in it
-and who were given only the specification and the plan. They worked concrete cases by reading and
-arithmetic. Every finding below was taken into the design, or is listed as open in
+The architecture was reviewed twice before design work and once more after the first cut (the
+last five rows), each time by reviewers who had no part in it and who were given only the
+specification, the plan and, the last time, the measured first cut. They worked concrete cases by
+reading and arithmetic. Every finding below was taken into the design, or is listed as open in
 ``signoff/pending``. The last column names the test or run that covers it, or says that it is not
 built yet.
 

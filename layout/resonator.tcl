@@ -196,7 +196,7 @@ set resnet_left [expr {$resnet_x - 6.0}]
 set resnet_right [expr {$resnet_x + $resnet_width + 6.0}]
 
 # trunk rows: above the banks and in the band between the banks and resnet; in the band the
-# virtual grounds lie farthest from the outputs, with vcm and the lead nodes between them
+# virtual grounds lie farthest from the outputs, with vcm and the Rz nodes between them
 set top_row [expr {$bank_y + $bank_height + 6.0}]
 set band_row [expr {$bank_y - 4.0}]
 proc row {base k direction} {

@@ -6,12 +6,13 @@ input centred on 2 MHz into a 1-bit stream at fs = 8 MHz, with a 62.5 kHz signal
 oversampling ratio of 64), over a 1.62 to 1.98 V supply and -40 to 125 C.
 
 The loop filter is one active-RC resonator of two fully differential integrators, drawn and
-extracted as one core (below). A StrongARM comparator samples a passive summing node that weighs the first integrator's output against a
-direct DAC term (T3), and the feedback DAC returns the bit to the first integrator 1.5 clock periods
-after the sample. At power-up the resonator is switched to oscillate, the comparator's transitions
-are counted, and a successive-approximation search over the two 6-bit capacitor banks places the
-resonance on fs/4. A first window at code 96 picks one of two capacitor ranges (rng), so that a
-high-RC die at 125 C and a low-RC die at -40 C both calibrate.
+extracted as one core (below). A StrongARM comparator samples a passive summing node that weighs
+the first integrator's output against a direct DAC term (T3), and the feedback DAC returns the bit
+to the first integrator 1.5 clock periods after the sample. At power-up the resonator is switched to
+oscillate, the comparator's transitions are counted, and a successive-approximation search over the
+two 6-bit capacitor banks places the resonance on fs/4. A first window at code 96 picks one of two
+capacitor ranges (rng), so that the banks reach both a high-RC die at 125 C and a low-RC die at
+-40 C; the oscillator of the first still fails at 1.62 V (see Status).
 
 ```
             Rin  gate         integrator 1                R2        integrator 2
