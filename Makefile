@@ -7,7 +7,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := ota banks resnet
 
-.PHONY: all netlist layout test signoff check tone clean
+.PHONY: all netlist layout extract test signoff check tone clean
 
 all: tone
 
@@ -39,6 +39,17 @@ build/layout/resonator.gds: layout/resonator.tcl $(BLOCKS:%=layout/%.tcl)
 	done
 	$(MAGIC) layout/resonator.tcl > build/layout.log 2>&1
 	@test -s $@ || { echo "layout: no $@, see build/layout.log"; exit 1; }
+
+# the drawn core extracted (capacitance only) with its parallel fingers joined, for running the
+# modulator's benches on the drawn core (see doc/design_notes.rst, extracted core in transient benches)
+extract: build/core/resonator_extracted.spice
+
+build/core/resonator_extracted.spice: build/layout/resonator.gds layout/extract.tcl layout/merge.py
+	@mkdir -p build/extract build/core
+	rm -f build/extract/resonator_drawn.spice
+	cd build/extract && $(MAGIC) ../../layout/extract.tcl > ../extract.log 2>&1
+	@test -s build/extract/resonator_drawn.spice || { echo "extract: no netlist, see build/extract.log"; exit 1; }
+	$(PYTHON) layout/merge.py build/extract/resonator_drawn.spice $@
 
 tone: netlist layout
 	signoff sim $(CONFIG) tone --corner tt

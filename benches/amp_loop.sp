@@ -3,12 +3,10 @@ nitro-notch amplifier gain, unity-gain frequency and phase margin of both integr
 vdd vdda 0 {vdd}
 xbias ib1 ib2 ib3 vcm vdda 0 bias
 
-* signal source, 1 kohm each side
+* resonator input held at mid-supply through 1 kohm each side
 vsrc src 0 {vdd/2}
-vinp sp src dc 0 ac 0.5
-vinn sn src dc 0 ac 0.5 180
-rsp sp inp 1k
-rsn sn inn 1k
+rsp src inp 1k
+rsn src inn 1k
 
 * converting, mid code 100000 in both banks
 xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0 0
@@ -18,7 +16,11 @@ xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0 0
 xdac vdda 0 vg1p vg1n vdda 0 dac
 xsum v1p v1n vdda 0 sump sumn vdda 0 summer
 
-* test signal for the second amplifier, off in the first run
+* test signal at each virtual ground through 200 kohm, one amplifier at a time
+vkp kp src dc 0 ac 0.5
+vkn kn src dc 0 ac 0.5 180
+rkp kp vg1p 200k
+rkn kn vg1n 200k
 vjp jp src dc 0 ac 0
 vjn jn src dc 0 ac 0
 rjp jp vg2p 200k
@@ -28,13 +30,17 @@ rjn jn vg2n 200k
 set num_threads=1
 op
 
-* The input drives vg1 only weakly near the unity-gain frequency of the
-* second amplifier, where v2 picks up more through Rf from vg1 than from
-* vg2. The second amplifier is therefore driven at vg2 in its own run.
+* Each amplifier is driven at its own virtual ground. Driven through the
+* resonator input, the extracted core's v1/vg1 at ff_hot flattened near
+* 1 dB from 100 to 400 MHz and rose above 500 MHz, while driven at vg1 the
+* same core falls through 0 dB at 153 MHz: some path from the input side
+* (not isolated) outgrows the amplifier there. The second amplifier is
+* driven at vg2 for a like reason: near its unity-gain frequency v2 picks
+* up more through Rf from vg1 than from vg2.
 foreach amp 1 2
   if $amp = 2
-    alter vinp acmag = 0
-    alter vinn acmag = 0
+    alter vkp acmag = 0
+    alter vkn acmag = 0
     alter vjp acmag = 0.5
     alter vjn acmag = 0.5
     alter @vjn[acphase] = 180

@@ -172,3 +172,25 @@ C {lab_pin.sym} 1060 770 0 0 {name=l111 lab=ib3}
 C {lab_pin.sym} 1020 800 0 0 {name=l112 lab=ib3}
 C {lab_pin.sym} 1060 830 0 0 {name=l113 lab=vssa}
 C {lab_pin.sym} 1060 800 0 0 {name=l114 lab=vssa}
+T {input shunt: in oscillator mode inap and inan go to vcm, so the open input gate's finger coupling (11 fF drawn) carries no input to inbp} 30 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MSNP L=0.15 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l201 lab=inap}
+C {lab_pin.sym} -20 1040 0 0 {name=l202 lab=osc_en}
+C {lab_pin.sym} 20 1070 0 0 {name=l203 lab=vcm}
+C {lab_pin.sym} 20 1040 0 0 {name=l204 lab=vssa}
+T {0.27 kohm at tt, 1.2 kohm at ss_cold (one op run): 1/200 to 1/46 of Rin half} 30 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1040 0 0 {name=MSPP L=0.35 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 0 {name=l205 lab=inap}
+C {lab_pin.sym} 240 1040 0 0 {name=l206 lab=osc_enb}
+C {lab_pin.sym} 280 1010 0 0 {name=l207 lab=vcm}
+C {lab_pin.sym} 280 1040 0 0 {name=l208 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1040 0 0 {name=MSNN L=0.15 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1010 0 0 {name=l209 lab=inan}
+C {lab_pin.sym} 500 1040 0 0 {name=l210 lab=osc_en}
+C {lab_pin.sym} 540 1070 0 0 {name=l211 lab=vcm}
+C {lab_pin.sym} 540 1040 0 0 {name=l212 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1040 0 0 {name=MSPN L=0.35 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 800 1070 0 0 {name=l213 lab=inan}
+C {lab_pin.sym} 760 1040 0 0 {name=l214 lab=osc_enb}
+C {lab_pin.sym} 800 1010 0 0 {name=l215 lab=vcm}
+C {lab_pin.sym} 800 1040 0 0 {name=l216 lab=vdda}

@@ -15,14 +15,14 @@ C {ipin.sym} -600 -860 0 0 {name=p8 lab=cmi}
 C {iopin.sym} -600 -840 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -600 -820 0 0 {name=p10 lab=vssa}
 T {bias} -400 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -700 0 0 {name=M1 L=1 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -700 0 0 {name=M1 L=1 W=3.75 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {reference: every unit mirrors 4/3} -430 -655 0 0 0.15 0.15 {}
 C {lab_pin.sym} -380 -730 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -420 -700 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} -380 -670 0 0 {name=l3 lab=vssa}
 C {lab_pin.sym} -380 -700 0 0 {name=l4 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -700 0 0 {name=M2 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {pmos bias current} -170 -655 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -700 0 0 {name=M2 L=1 W=4.75 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {pmos bias current, 5% under the ratio: swing at ff_hot} -170 -655 0 0 0.15 0.15 {}
 C {lab_pin.sym} -120 -730 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} -160 -700 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} -120 -670 0 0 {name=l7 lab=vssa}
@@ -51,8 +51,8 @@ C {lab_pin.sym} 900 -730 0 0 {name=l21 lab=shift}
 C {lab_pin.sym} 900 -670 0 0 {name=l22 lab=tail}
 C {lab_pin.sym} 880 -700 0 0 {name=l23 lab=vssa}
 T {input stage} -400 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -480 0 0 {name=M6 L=1 W=2 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
-T {eight units} -430 -435 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -480 0 0 {name=M6 L=1 W=5 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+T {eight units: 0.08 V above vdsat at 1.62 V, 125 C} -430 -435 0 0 0.15 0.15 {}
 C {lab_pin.sym} -380 -510 0 0 {name=l24 lab=tail}
 C {lab_pin.sym} -420 -480 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} -380 -450 0 0 {name=l26 lab=vssa}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 1180 -510 0 0 {name=l48 lab=vdda}
 C {lab_pin.sym} 1140 -480 0 0 {name=l49 lab=cmi}
 C {lab_pin.sym} 1180 -450 0 0 {name=l50 lab=xp}
 C {lab_pin.sym} 1180 -480 0 0 {name=l51 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -480 0 0 {name=M13 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -480 0 0 {name=M13 L=4 W=1.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {0.7 uA bleed} 1390 -435 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1440 -510 0 0 {name=l52 lab=xn}
 C {lab_pin.sym} 1400 -480 0 0 {name=l53 lab=ibias}
 C {lab_pin.sym} 1440 -450 0 0 {name=l54 lab=vssa}
 C {lab_pin.sym} 1440 -480 0 0 {name=l55 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -480 0 0 {name=M14 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -480 0 0 {name=M14 L=4 W=1.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {0.7 uA bleed} 1650 -435 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 -510 0 0 {name=l56 lab=xp}
 C {lab_pin.sym} 1660 -480 0 0 {name=l57 lab=ibias}
@@ -107,6 +107,8 @@ C {lab_pin.sym} 1700 -450 0 0 {name=l58 lab=vssa}
 C {lab_pin.sym} 1700 -480 0 0 {name=l59 lab=vssa}
 T {the bleeds pull x low when the input pair is cut off, so the} -400 -320 0 0 0.2 0.2 {}
 T {resonator cannot settle with both outputs at ground} -400 -300 0 0 0.2 0.2 {}
+T {every ibias mirror is 2.5 times wider than its current needs, so the tail keeps 0.08 V or more above its vdsat at 1.62 V and 125 C:} -400 -270 0 0 0.2 0.2 {}
+T {in triode its conductance turns the two amplifiers into a regenerative common-mode ring that the error amplifier cannot hold} -400 -250 0 0 0.2 0.2 {}
 T {output stage, class ab} -400 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -40 0 0 {name=M15 L=0.5 W=64 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {0.25 V from vdda at -40 C} -430 5 0 0 0.15 0.15 {}
@@ -216,13 +218,13 @@ T {sense lead} 350 665 0 0 0.15 0.15 {}
 C {lab_pin.sym} 380 590 0 0 {name=l122 lab=outn}
 C {lab_pin.sym} 380 650 0 0 {name=l123 lab=cms}
 T {common-mode error amplifier} -400 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 840 0 0 {name=M25 L=1 W=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 840 0 0 {name=M25 L=1 W=5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 T {20 uA} -430 885 0 0 0.15 0.15 {}
 C {lab_pin.sym} -380 810 0 0 {name=l124 lab=es1}
 C {lab_pin.sym} -420 840 0 0 {name=l125 lab=ibias}
 C {lab_pin.sym} -380 870 0 0 {name=l126 lab=vssa}
 C {lab_pin.sym} -380 840 0 0 {name=l127 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 840 0 0 {name=M26 L=1 W=2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 840 0 0 {name=M26 L=1 W=5 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 T {20 uA} -170 885 0 0 0.15 0.15 {}
 C {lab_pin.sym} -120 810 0 0 {name=l128 lab=es2}
 C {lab_pin.sym} -160 840 0 0 {name=l129 lab=ibias}

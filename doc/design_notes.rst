@@ -90,13 +90,23 @@ Start-up pull-up outside the model's bins
 
 Range plate
    The banks alone (0.75 to 1.25 C0) could not centre a high-RC die at 125 C or a low-RC die at
-   -40 C. Each bank half now holds a fixed part of 79 units (0.63 C0), a range plate of 40 units
-   (0.32 C0) switched by rng like a bank bit, and the six bits, all in the same 2.667 um unit so
-   that the edge term tracks between them. Range 0 spans 0.63 to 1.13 C0 and range 1 0.94 to
-   1.44 C0. The search lands range 0 code 86 at tt, range 0 code 27 at ss_cold, range 1 code 85
-   at ff_hot, range 0 code 12 at the slow hot crossing and range 1 code 115 at the fast cold
-   crossing (schematic AC law of each corner's osc_trim run, damping check runs at the
-   crossings).
+   -40 C. Each bank half holds a fixed part, a range plate of 40 units (0.32 C0) switched by rng
+   like a bank bit, and the six bits, all in the same 2.667 um unit so that the edge term tracks
+   between them. With a fixed part of 79 units (0.63 C0) the schematic landed range 0 code 86 at
+   tt, code 27 at ss_cold, range 1 code 85 at ff_hot, range 0 code 12 at the slow hot crossing
+   and range 1 code 115 at the fast cold crossing (each corner's osc_trim run).
+
+Fixed part for the drawn core
+   The drawn core's wiring adds about 7% to each integrator's capacitance at code 0 (osc_trim on
+   the extracted core: 2.003 MHz at range 0 code 0 at ss_cold with 125 C against 2.150 MHz on
+   the schematic), so with 79 fixed units the slow hot die lands on code 0 there, and its damping
+   is 0.0196. One bank unit moves the code by two steps, because the code is split between both
+   banks. A scratch build with 65 fixed units (12 rows of the common-centroid array) landed the
+   extracted core on range 0 code 27 at the slow hot crossing (damping -0.0021) and range 1
+   code 117 at the fast cold one, but moved the damping at ss_cold from -0.0001 to -0.0044
+   (osc_trim on the extracted core, both builds). The schematic alone would run out of range at
+   the fast cold crossing with 65 units. Not taken while the modulator's benches run the
+   schematic; ``extracted_benches`` in ``signoff/pending`` holds it.
 
 Resistor widths and segments
    The kit draws res_high_po only in its fixed widths, so the 1 um resistors became 1.41 um (Rq
@@ -154,18 +164,61 @@ Amplifier speed against common-mode stability
    Rz = 6.6 um (895 ohm) puts the damping between -0.0053 at ss_cold and 0.0121 at ff_hot
    (osc_trim), so the damping row fails at ss_cold only (gaining, Q of about -190).
 
+   The common-mode losses of these attempts had another cause than the cmo pole (next note):
+   the tail source fell into triode as the current rose. With every ibias mirror made wider
+   (three times for these scratch runs; schematic, amp_loop, amp_cmfb and amp_swing) more
+   current was tried again:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - UGF ss_cold / ff_hot (MHz)
+        - Common-mode PM ss_cold (deg)
+        - Missed row at ff_hot
+      * - reference 1.25 um (currents x1.2)
+        - 130 / 265
+        - 68.3 / 63.9
+        - swing gaps 0.259 / 0.261 V (limit 0.25)
+      * - the same, output-stage diodes 3 um (output current back to x1)
+        - 113 / 221
+        - 66.7 / 62.5
+        - gain 58.9 / 57.5 dB (limit 60)
+      * - the same, diodes 2.75 um
+        - 120 / 239
+        - not run
+        - gain 61.1 / 59.7 dB
+
+   The kept design has the 1.5 um reference's currents, with mirrors 2.5 times wider. Its
+   amplifiers run 100 / 205 MHz at ss_cold / ff_hot, and with Rz = 6.6 um the damping at ff_hot
+   rose to 0.0133. Rz is now 6.3 um (861 ohm, one op run at tt): 0.0116 at ff_hot and 0.0043 at
+   tt, against 0.0098 and 0.0023 with 6.0 um (osc_trim in scratch runs, schematic).
+
 Oscillator at the slow hot crossing
-   At ss, 1.62 V and 125 C with RC high the oscillator runs 7 to 20% below the AC resonance,
+   At ss, 1.62 V and 125 C with RC high the oscillator ran 7 to 20% below the AC resonance,
    with both outputs of each amplifier swinging together over most of the supply: a
-   common-mode oscillation rides on the differential one. The first cut ran 0.45% below there.
-   Reverting single changes showed two independent causes: the range plate's switches (the
-   fixed part in units without the range plate runs 0.47% low) and the faster amplifier (the
-   whole first-cut amplifier with the new banks still fails). Wider range shorts, a smaller or
-   wider limiter tail and a larger Rq did not cure it. The crossing run of amp_cmfb then showed
-   the cause: the common-mode loops keep only 30.8 and 28.6 degrees of phase margin there
-   (57.7 and 51.7 at ss_cold). The search therefore lands on code 0 at this crossing, and the
-   crossing rows are open until the common-mode loop is compensated for it. Conversion at that
-   crossing was not run on the modulator.
+   common-mode oscillation rode on the differential one, and the search landed on code 0. The
+   crossing run of amp_cmfb showed 30.8 and 28.6 degrees there; more compensation of the
+   common-mode loop (sense capacitor, degeneration, load length) did not cure it.
+
+   Cause: each amplifier's tail source (eight units of 2/1 um) sat in triode at 1.62 V and
+   125 C (vds 0.25 V against a vdsat of 0.26 V at ss, 0.29 against 0.31 at ff; gds 121 and
+   167 uS; operating points of amp_cmfb's deck). Its conductance makes the first stage's current
+   follow the input common mode, so each amplifier's output common mode follows its input's;
+   vg2 sits on v1 through R2 and vg1 on v2 through Rf, so the two amplifiers close a common-mode
+   ring with positive gain, and the error amplifier (0.19 V/V, degenerated) cannot outweigh it.
+   The return ratio at the cmo/cmi break started at -180 deg at 1 kHz at every corner, tt too
+   (21.8 dB at tt); with the tail replaced by an ideal current source it started at 0 deg with
+   40.5 dB (AC runs of amp_cmfb's tt deck with the loop opened by a large L and C).
+
+   Fix: every mirror on ibias is 2.5 times wider at the same ratios (reference 3.75 um, tail
+   units 5 um, and so on), so the tail keeps 0.085 V above vdsat at ss and 0.10 V at ff, both at
+   1.62 V and 125 C. amp_cmfb at the crossings now gives 55.5 to 72.1 degrees, and osc_trim
+   calibrates at all five crossings (table below). The ring is weaker but still inside the
+   opened loop: the return ratio still starts near -180 deg at low frequency, so amp_cmfb's
+   figure is read at the loop's 0 dB crossing, and the oscillator runs at the crossings are the
+   check that no common-mode oscillation is left. The M2 reference of the output stage's bias
+   is 5% under the ratio (4.75 um), which keeps the swing gap at ff_hot 0.241 V.
 
 Oscillator pulling
    The search's count target is 1022.5, between the modes, because the oscillator runs 0.26 to
@@ -174,26 +227,74 @@ Oscillator pulling
    taken yet because both move the drawn oscnet.
 
 Extracted core in transient benches
-   The extracted core has every transistor finger as its own device (about 2500), and a
-   microsecond of osc_trim's oscillator run took 74 s against 2.4 s on the schematic. The
-   oscillator start bench (110 us) would take hours, so the modulator's benches simulate the
-   schematic core with estimated wire loads, and the extracted core is judged in its own
-   configuration (amp_loop on the extracted core: a1 UGF 102 MHz at tt against 143 MHz on the
-   schematic, from the gate and drain wiring of the first stage).
+   Magic's flat netlist of the core has every transistor finger as its own device (3167
+   elements), and a microsecond of osc_trim's oscillator run took 74 s against 2.4 s on the
+   schematic, so the modulator's benches ran the schematic core with estimated wire loads.
+   Magic's own merge (ext2spice merge) keeps the first finger's junction area and perimeter and
+   multiplies them by the count, and Magic puts a shared diffusion's whole area on one finger
+   (the others get zero), so the merged netlist overstated junction capacitance: amp_loop at tt
+   gave 94.3 / 84.8 MHz against 111.3 / 112.1 MHz on signoff's extraction. ``make extract`` now
+   extracts the core unmerged (layout/extract.tcl) and layout/merge.py joins parallel fingers
+   with m = N and the mean of their areas and perimeters, which keeps each net's junction
+   capacitance: 464 elements, amp_loop at tt 111.2 / 112.1 MHz. The first 5 us of osc_start took
+   24.7 s on the joined netlist, 199 s with every finger and 13.3 s on the schematic; osc_trim
+   at tt (three runs) took 437 s against 348 s on the schematic.
+
+   Run on the joined extracted core (signoff sim with a scratch copy of the configuration), the
+   locked amplifier rows hold at the three corners (amp_loop 82 to 155 MHz, 80 to 85 deg;
+   amp_cmfb 58.9 to 67.1 deg; swing gaps 0.205 to 0.239 V), and before the input shunt (next
+   note but one) osc_trim landed range 0 code 68 at tt, code 13 at ss_cold and range 1 code 62
+   at ff_hot with both errors under 0.37% and the damping at 0.01245, -0.0001 and 0.0068; the
+   pulse rows held with the deck at code 68. With the shunt, tt lands code 69 with errors of
+   0.40% and 0.48% and a damping of 0.0127: on the drawn core the oscillator runs 0.07 to 0.11%
+   above the converting resonance (the schematic runs 0.20 to 0.25% below it), so the count
+   target that the search sets between the modes for the schematic is on the wrong side. With
+   that, the slow hot die on code 0 (next note) and the damping, the modulator's benches stay
+   on the schematic for now; ``make extract`` builds the joined netlist.
+
+Input coupling in oscillator mode
+   On the extracted core osc_inject moved the oscillator by 0.089% at tt (row: 0.05%; 0.0000
+   on the schematic). In oscillator mode the open input gate left inap carrying the input, and
+   the gate's interleaved fingers couple 11 fF from inap to inbp; the input resistor's segments,
+   interleaved with the second half and the dummy, couple another 27 fF from the input side
+   into the inbp side (signoff's extracted netlist of the core). A shunt in oscnet now ties inap
+   and inan to vcm in oscillator mode (0.27 kohm at tt, 1.2 kohm at ss_cold, one op run), and
+   osc_inject on the extracted core gives 0.0058% (tt, range 0 code 69); on the schematic it
+   stays 0.0000.
 
 Resistor noise
    Under the sign-off models res_high_po is noisy in .noise: 40.2 kohm gives 25.8 nV/rtHz at
    27 C, exactly 4kTR (resistor_noise bench at tt). The first cut's note that the poly resistors
    are silent, and the start-up bench's comment, held only for the kit copy without noise.
 
+Where matching matters
+   Matching sets a loop coefficient or a decision threshold in these blocks, and these runs hold
+   it (fixed seeds, the kit's mismatch models, tt):
+
+   - the comparator's input pair (offset): comp_offset, 30 samples, offset sigma row;
+   - the summer's unit resistors (the ratio Rd/Ra that weighs the direct DAC term T3) and both
+     DAC drivers (the feedback pulse into vg1 and the direct pulse into the summing node): the
+     pulse rows, 10 samples, every sample within the windows of the pulse at 2 Ts and the
+     3 to 6 Ts shape;
+   - the amplifiers' bias mirrors (bias current): the bias cell's own mismatch runs of the
+     first cut (note "Bias mismatch" above).
+
+   Not run over mismatch: the capacitor banks (the two integrators' capacitance, drawn as one
+   common-centroid array with dummies, and absorbed in frequency by the calibration) and the
+   interdigitated Rin / dummy and R2 / Rf pairs; their matching rests on the layout alone.
+
 Crossed corners
    Each block's shortest bench ran once, outside CI, at the crossings of the specification's
    ranges (signoff sim with the crossings added as corners to a scratch copy of the
-   configuration, schematic). osc_trim at the slow hot and fast cold crossings comes from the
-   rows that CI runs through ``at``. The common-mode loops fail at three crossings, and at the two
-   hot ones with 1.62 V the oscillator then runs 7 to 10% below its AC resonance, so calibration
-   fails there; the amplifier of the first cut also misses at the two hot ones (48.4 / 43.3 and
-   37.3 / 35.6 deg). The loops' compensation is the open fix, and ``signoff/pending`` lists it.
+   configuration, schematic core, after the tail fix above). The first round, before that fix,
+   failed amp_cmfb at slow hot (30.8 / 28.6 deg), fast low hot (23.2 / 27.4) and slow RC low
+   (40.7 / 35.7), and osc_trim at both hot crossings with 1.62 V (the oscillator 7 to 10% low).
+   In this round one figure misses, at fast low hot (ff, 1.62 V, 125 C), where no row holds
+   it: the second amplifier's gain is 59.4 dB against the 60 dB of the locked corners
+   (``signoff/pending``). The amplifier rows and osc_start ran with Rz = 6.6 um, osc_trim with the 6.3 um
+   that is drawn now (at 6.6 um the damping at fast low hot was 0.0126). On the extracted core
+   the search would land the slow hot die on code 0 (``signoff/pending``), because the drawn
+   core's capacitance moves that die's resonance down.
 
    .. list-table::
       :header-rows: 1
@@ -205,72 +306,76 @@ Crossed corners
       * - amp_loop
         - slow hot
         - gain / UGF / PM, amplifier 1
-        - 68.4 dB / 98 MHz / 81.9 deg: pass
+        - 68.2 dB / 106 MHz / 82.8 deg: pass
       * - amp_loop
         - fast cold
         - gain / UGF / PM, amplifier 1
-        - 72.2 dB / 196 MHz / 80.1 deg: pass
+        - 72.1 dB / 199 MHz / 80.2 deg: pass
       * - amp_loop
         - fast low hot
         - gain / UGF / PM, amplifier 2
-        - 60.4 dB / 172 MHz / 74.3 deg: pass
+        - 59.4 dB / 187 MHz / 75.2 deg: fail (gain)
       * - amp_loop
         - slow RC low
         - gain / UGF / PM, amplifier 1
-        - 71.7 dB / 188 MHz / 75.8 deg: pass
+        - 71.6 dB / 194 MHz / 75.8 deg: pass
       * - amp_loop
         - fast RC high
         - gain / UGF / PM, amplifier 1
-        - 69.2 dB / 104 MHz / 84.9 deg: pass
+        - 69.1 dB / 107 MHz / 85.3 deg: pass
       * - amp_cmfb
         - slow hot
         - common-mode PM, amplifiers 1 / 2
-        - 30.8 / 28.6 deg: fail
+        - 58.9 / 56.5 deg: pass
       * - amp_cmfb
         - fast cold
         - common-mode PM, amplifiers 1 / 2
-        - 68.6 / 65.3 deg: pass
+        - 68.4 / 65.0 deg: pass
       * - amp_cmfb
         - fast low hot
         - common-mode PM, amplifiers 1 / 2
-        - 23.2 / 27.4 deg: fail
+        - 55.5 / 56.2 deg: pass
       * - amp_cmfb
         - slow RC low
         - common-mode PM, amplifiers 1 / 2
-        - 40.7 / 35.7 deg: fail
+        - 60.2 / 56.4 deg: pass
       * - amp_cmfb
         - fast RC high
         - common-mode PM, amplifiers 1 / 2
-        - 70.9 / 67.3 deg: pass
+        - 72.1 / 68.5 deg: pass
+      * - amp_swing
+        - all five
+        - worst gap to ground / to the supply
+        - 0.238 / 0.241 V at most: pass
       * - comp_resolve
         - all five
         - 1 mV to retimed decision
-        - 0.81 to 1.98 ns: pass
+        - 0.81 to 1.98 ns: pass (earlier run; block unchanged)
       * - bias_start
         - all five
         - settling after supply ramps
-        - 0.25 to 0.58 us: pass
+        - 0.25 to 0.58 us: pass (earlier run; block unchanged)
       * - osc_start
         - all five
         - start from a supply ramp
-        - 2.0 to 3.8 us: pass
+        - 2.0 to 3.6 us: pass
       * - osc_trim
         - slow hot
         - landing, oscillator and converting error, damping
-        - 0 steps, 6.98 %, 7.31 %, -0.0041: fail
+        - 12 steps, 0.087 %, 0.122 %, -0.0003: pass
       * - osc_trim
         - fast cold
         - landing, oscillator and converting error, damping
-        - 11 steps, 0.136 %, 0.124 %, 0.0093: pass
+        - 11 steps, 0.109 %, 0.142 %, 0.0080: pass
       * - osc_trim
         - fast low hot
         - landing, oscillator and converting error, damping
-        - 56 steps, 9.24 %, 9.88 %, 0.0085: fail
+        - 41 steps, 0.021 %, 0.245 %, 0.0108: pass
       * - osc_trim
         - slow RC low
         - landing, oscillator and converting error, damping
-        - 16 steps, 0.070 %, 0.289 %, 0.0104: pass
+        - 15 steps, 0.204 %, 0.051 %, 0.0098: pass
       * - osc_trim
         - fast RC high
         - landing, oscillator and converting error, damping
-        - 19 steps, 0.033 %, 0.265 %, -0.0009: pass
+        - 19 steps, 0.114 %, 0.328 %, -0.0017: pass

@@ -2,7 +2,7 @@
 set pair_w 40.0
 set pair_l 1.0
 set pair_nf 8
-set tail_w 2.0
+set tail_w 5.0
 set tail_l 1.0
 set tail_units 8
 set cascode_w 20.0
@@ -11,7 +11,7 @@ set cascode_nf 4
 set load_w 5.0
 set load_l 1.5
 set load_units 18
-set pull_w 0.5
+set pull_w 1.25
 set pull_l 4.0
 set outp_w 64.0
 set outp_l 0.5
@@ -25,15 +25,15 @@ set source_w 3.2
 set source_l 2.0
 set diode_w 2.5
 set diode_l 1.0
-set bias1_w 1.5
+set bias1_w 3.75
 set bias1_l 1.0
-set bias2_w 2.0
+set bias2_w 4.75
 set bias2_l 1.0
 set bias3_w 8.0
 set bias3_l 2.0
 set bias5_w 4.5
 set bias5_l 0.5
-set sink_w 2.0
+set sink_w 5.0
 set sink_l 1.0
 set sink_units 2
 set sense_w 20.6

@@ -1,5 +1,5 @@
 # device sizes
-set lead_length 6.6
+set lead_length 6.3
 set lead_width 2.85
 set input_width 1.41
 set input_length 229.6
@@ -15,6 +15,8 @@ set gate_n {w 3 l 0.15 nf 8}
 set gate_p {w 6 l 0.35 nf 8}
 set switch_n {w 2 l 0.15 nf 1}
 set switch_p {w 4 l 0.35 nf 1}
+set shunt_n {w 4 l 0.15 nf 2}
+set shunt_p {w 8 l 0.35 nf 2}
 set pair_n {w 4 l 1 nf 1}
 set mirror_n {w 1 l 4 nf 1}
 set reference_n {w 1 l 4 nf 5}
@@ -303,6 +305,8 @@ set rail_vdda {1.5 2.5}
 set row {
     tnp sky130_fd_pr__nfet_01v8_lvt gate_n {inap osc_enb inbp vssa}
     tpp sky130_fd_pr__pfet_01v8_lvt gate_p {inap osc_en inbp vdda}
+    snp sky130_fd_pr__nfet_01v8_lvt shunt_n {inap osc_en vcm vssa}
+    spp sky130_fd_pr__pfet_01v8_lvt shunt_p {inap osc_enb vcm vdda}
     dnp sky130_fd_pr__nfet_01v8_lvt gate_n {dump osc_en vcm vssa}
     dpp sky130_fd_pr__pfet_01v8_lvt gate_p {dump osc_enb vcm vdda}
     qnp sky130_fd_pr__nfet_01v8_lvt switch_n {rqp osc_en v1n vssa}
@@ -322,6 +326,8 @@ set row {
     qnn sky130_fd_pr__nfet_01v8_lvt switch_n {rqn osc_en v1p vssa}
     dpn sky130_fd_pr__pfet_01v8_lvt gate_p {dumn osc_enb vcm vdda}
     dnn sky130_fd_pr__nfet_01v8_lvt gate_n {dumn osc_en vcm vssa}
+    spn sky130_fd_pr__pfet_01v8_lvt shunt_p {inan osc_enb vcm vdda}
+    snn sky130_fd_pr__nfet_01v8_lvt shunt_n {inan osc_en vcm vssa}
     tpn sky130_fd_pr__pfet_01v8_lvt gate_p {inan osc_en inbn vdda}
     tnn sky130_fd_pr__nfet_01v8_lvt gate_n {inan osc_enb inbn vssa}
 }
@@ -345,7 +351,7 @@ set resistor_width [expr {2 * ((3 * $input_segments + 2) * ($input_width + 0.48)
     + 2 * (($limit_segments + 2) * ($limit_width + 0.48) - 0.48) + 4 * $lead_width \
     + ((4 * $loop_segments + 2) * ($input_width + 0.48) - 0.48) + 8 * $array_gap}]
 set x [snap5 [expr {3.0 + max(0, ($resistor_width - $row_width) / 2.0)}]]
-set mirrored {gp vpn vnn qpn qnn dpn dnn tpn tnn}
+set mirrored {gp vpn vnn qpn qnn dpn dnn spn snn tpn tnn}
 set row_top 0
 foreach {name type size nets} $row {
     set params [concat [set $size] {m 1 topc 1 botc 0}]

@@ -22,10 +22,6 @@ def bit_sources(corner, rng, code):
     return '\n'.join(f'v{net} {net} 0 {level}' for net, level in bit_levels(rng, code, corner.vdd).items())
 
 
-def alter_bits(rng, code, vdd):
-    return '\n'.join(f'alter v{net} dc = {level}' for net, level in bit_levels(rng, code, vdd).items())
-
-
 def converter_body(corner, rng, code, osc_en=0.0, sources=None):
     """The resonator as it converts: bias, input through the 1k source, static DAC and summer.
 

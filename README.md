@@ -12,7 +12,7 @@ to the first integrator 1.5 clock periods after the sample. At power-up the reso
 oscillate, the comparator's transitions are counted, and a successive-approximation search over the
 two 6-bit capacitor banks places the resonance on fs/4. A first window at code 96 picks one of two
 capacitor ranges (rng), so that the banks reach both a high-RC die at 125 C and a low-RC die at
--40 C; the oscillator of the first still fails at 1.62 V (see Status).
+-40 C.
 
 ```
             Rin  gate         integrator 1                R2        integrator 2
@@ -62,7 +62,7 @@ the project's own checks from the design review (doc/design_review.rst).
 | slow hot crossing (ss_cold at 125 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | 0; 6.98; 7.31; -0.0041 (all open) | |
 | fast cold crossing (ff_hot at -40 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | | 11; 0.136; 0.124; 0.0093 |
 
-The drawn core (doc/layout.png, 984 x 511 um) passes DRC in both decks and LVS (361 devices, 34
+The drawn core (doc/layout.png, 984 x 511 um) passes DRC in both decks and LVS (365 devices, 34
 ports), and the planted layout fault (tests/faults/ota1_inputs_swapped.patch) is caught by LVS.
 The supply current at ss_cold and ff_hot is printed by the tone bench but held only at tt, where the
 specification sets it. The pulse bench holds the range and code that the search picks at tt, and
@@ -94,7 +94,7 @@ ends `SIGNOFF OPEN`.
 |---|---|
 | cells/ | xschem leaf cells: ota, capbank, oscnet, dac, summer, comparator, timing, bias |
 | spice/ | hand-written levels: resonator (with its resistor chains), modulator, and the wire-load estimates of the schematic runs |
-| layout/ | Magic Tcl: ota.tcl, banks.tcl (both banks in one common-centroid array), resnet.tcl (resistors, input gates, oscnet), and resonator.tcl, which places and wires them |
+| layout/ | Magic Tcl: ota.tcl, banks.tcl (both banks in one common-centroid array), resnet.tcl (resistors, input gates, oscnet), and resonator.tcl, which places and wires them; extract.tcl and merge.py give the extracted core with parallel fingers joined (`make extract`) |
 | benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone) |
 | model/ | the calibration search and its simulation and measurement code |
 | signoff/ | both configurations, the locked limits copies, the list of open items |
@@ -104,11 +104,13 @@ ends `SIGNOFF OPEN`.
 ## Status
 
 Every analog block is transistors, the core is drawn, passes DRC and LVS and is extracted, and the
-modulator converts at every locked corner. The modulator's benches still simulate the schematic
-core with estimated wire loads, because the extracted core (every transistor finger a device) runs
-its transients about 25 times slower; the extracted core is judged by its own configuration. Open,
-and listed in `signoff/pending` with figures: the damping at ss_cold, the common-mode loops at three
-crossings of the specification's ranges (which stop calibration at both process corners at 1.62 V
-and 125 C), amp_loop at ff_hot on the extracted core, the loop model, the calibration logic with its
-bench and flow, and the planted faults that go with those parts. doc/design_notes.rst records each
-failure with its cause, and the runs at the crossings.
+modulator converts at every locked corner; the calibration search lands with margin at every
+locked corner and at the crossings of the specification's ranges (schematic). The modulator's
+benches still simulate the schematic core with estimated wire loads: `make extract` gives the
+drawn core with its parallel fingers joined, which runs the benches at 1.3 to 1.9 times the
+schematic's time, but on it the oscillator-mode injection row misses and the slow hot die lands
+on code 0, so the extracted core is judged by its own configuration for now. Open, and listed in
+`signoff/pending` with figures: the damping at ss_cold, the extracted core in the modulator's
+benches, two figures at the fast low hot crossing that no row holds, the loop model, the
+calibration logic with its bench and flow, and the planted faults that go with those parts.
+doc/design_notes.rst records each failure with its cause, and the runs at the crossings.
