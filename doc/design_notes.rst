@@ -207,22 +207,24 @@ Oscillator at the slow hot crossing
    follow the input common mode, so each amplifier's output common mode follows its input's;
    vg2 sits on v1 through R2 and vg1 on v2 through Rf, so the two amplifiers close a common-mode
    ring with positive gain, and the error amplifier (0.19 V/V, degenerated) cannot outweigh it.
-   The return ratio at the cmo/cmi break started at -180 deg at 1 kHz at every corner, tt too
-   (21.8 dB at tt); with the tail replaced by an ideal current source it started at 0 deg with
+   The return ratio at the cmo/cmi break started at -180 deg at 1 kHz at both corners measured,
+   tt (21.8 dB) and ff at 1.62 V and 125 C (7.0 dB); with the tail replaced by an ideal current source it started at 0 deg with
    40.5 dB (AC runs of amp_cmfb's tt deck with the loop opened by a large L and C).
 
    Fix: every mirror on ibias is 2.5 times wider at the same ratios (reference 3.75 um, tail
    units 5 um, and so on), so the tail keeps 0.085 V above vdsat at ss and 0.10 V at ff, both at
    1.62 V and 125 C. amp_cmfb at the crossings now gives 55.5 to 72.1 degrees, and osc_trim
    calibrates at all five crossings (table below). The ring is weaker but still inside the
-   opened loop: the return ratio still starts near -180 deg at low frequency, so amp_cmfb's
+   opened loop: the return ratio still starts near -180 deg at low frequency (seen on the scratch
+   build with three times wider mirrors), so amp_cmfb's
    figure is read at the loop's 0 dB crossing, and the oscillator runs at the crossings are the
    check that no common-mode oscillation is left. The M2 reference of the output stage's bias
    is 5% under the ratio (4.75 um), which keeps the swing gap at ff_hot 0.241 V.
 
 Oscillator pulling
-   The search's count target is 1022.5, between the modes, because the oscillator runs 0.26 to
-   0.33% below the converting resonance (osc_trim, schematic). Measured at tt only, a 1.5 times
+   The search's count target is 1022.5, between the modes, because the oscillator runs 0.20 to
+   0.25% below the converting resonance (osc_trim at the three corners, schematic; 0.19 to 0.24%
+   at the crossings). Measured at tt only, a 1.5 times
    longer Rq or half the limiter's tail current brings the pulling to -0.10 to -0.15%; neither is
    taken yet because both move the drawn oscnet.
 
@@ -240,17 +242,18 @@ Extracted core in transient benches
    24.7 s on the joined netlist, 199 s with every finger and 13.3 s on the schematic; osc_trim
    at tt (three runs) took 437 s against 348 s on the schematic.
 
-   Run on the joined extracted core (signoff sim with a scratch copy of the configuration), the
-   locked amplifier rows hold at the three corners (amp_loop 82 to 155 MHz, 80 to 85 deg;
-   amp_cmfb 58.9 to 67.1 deg; swing gaps 0.205 to 0.239 V), and before the input shunt (next
-   note but one) osc_trim landed range 0 code 68 at tt, code 13 at ss_cold and range 1 code 62
-   at ff_hot with both errors under 0.37% and the damping at 0.01245, -0.0001 and 0.0068; the
-   pulse rows held with the deck at code 68. With the shunt, tt lands code 69 with errors of
-   0.40% and 0.48% and a damping of 0.0127: on the drawn core the oscillator runs 0.07 to 0.11%
-   above the converting resonance (the schematic runs 0.20 to 0.25% below it), so the count
-   target that the search sets between the modes for the schematic is on the wrong side. With
-   that, the slow hot die on code 0 (next note) and the damping, the modulator's benches stay
-   on the schematic for now; ``make extract`` builds the joined netlist.
+   Run on the joined extracted core (signoff sim with a scratch copy of the configuration, a build
+   with Rz = 6.6 um), the locked amplifier rows hold at the three corners (amp_loop 82 to 155 MHz,
+   80 to 85 deg; amp_cmfb 58.9 to 67.1 deg; swing gaps 0.205 to 0.239 V), and before the input
+   shunt (note "Input coupling in oscillator mode") osc_trim landed range 0 code 68 at tt, code 13
+   at ss_cold and range 1 code 62 at ff_hot with both errors under 0.37% and the damping at
+   0.01245, -0.0001 and 0.0068; the pulse rows held with the deck at code 68. With the shunt, tt
+   lands code 69 with errors of 0.40% and 0.48% and a damping of 0.0127: on the drawn core the
+   oscillator runs 0.07 to 0.11% above the converting resonance (the schematic runs 0.20 to 0.25%
+   below it), so the count target that the search sets between the modes for the schematic is on
+   the wrong side. With that, the slow hot die on code 0 (note "Fixed part for the drawn core") and
+   the damping, the modulator's benches stay on the schematic for now; ``make extract`` builds the
+   joined netlist.
 
 Input coupling in oscillator mode
    On the extracted core osc_inject moved the oscillator by 0.089% at tt (row: 0.05%; 0.0000

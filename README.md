@@ -28,39 +28,40 @@ capacitor ranges (rng), so that the banks reach both a high-RC die at 125 C and 
 
 ## Results
 
-Figures from one `signoff run signoff/nitro_notch.toml` of this tree (schematic: transistors,
-junction areas, the core's estimated wire loads) at the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low), and from one
-`signoff run signoff/resonator.toml` (extracted: the drawn core, capacitance only). The amp_swing
-rows run at 1.62 V and -40 C at each process corner. The limits are the specification's, locked in
+Figures from the clean-clone run of `.ci/run` on commit 70f8163: its `signoff run
+signoff/nitro_notch.toml` (schematic: transistors, junction areas, the core's estimated wire
+loads) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 125 C, low), and its `signoff run signoff/resonator.toml` (extracted: the
+drawn core, capacitance only, signoff's own extraction). The amp_swing rows run at 1.62 V and
+-40 C at each process corner. The limits are the specification's, locked in
 `signoff/nitro_notch.limits.toml` and `signoff/resonator.limits.toml`; the rows from pulse down are
 the project's own checks from the design review (doc/design_review.rst).
 
 | Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| amplifier 1 / 2 DC gain in the resonator (dB) | amp_loop | schematic | >= 60 | 70.8 / 70.9 | 70.8 / 71.0 | 62.6 / 61.9 |
-| amplifier 1 / 2 unity-gain frequency (MHz) | amp_loop | schematic | >= 40 | 137 / 139 | 99.8 / 100 | 195 / 196 |
-| amplifier 1 / 2 phase margin (deg) | amp_loop | schematic | >= 55 | 80.8 / 80.9 | 83.8 / 84.1 | 76.5 / 76.9 |
-| amplifier 1 phase margin in the drawn core (deg) | amp_loop | extracted | >= 55 | 92.0 | 88.2 | no crossing found (open) |
-| amplifier 1 / 2 common-mode loop phase margin (deg) | amp_cmfb | schematic | >= 45 | 62.3 / 58.0 | 57.8 / 51.8 | 58.0 / 55.2 |
-| output gap to ground, worst (V) | amp_swing | schematic | <= 0.25 | 0.211 | 0.198 | 0.229 |
-| output gap to the supply, worst (V) | amp_swing | schematic | <= 0.25 | 0.233 | 0.221 | 0.247 |
+| amplifier 1 / 2 DC gain in the resonator (dB) | amp_loop | schematic | >= 60 | 70.7 / 70.8 | 70.6 / 70.9 | 62.3 / 61.4 |
+| amplifier 1 / 2 unity-gain frequency (MHz) | amp_loop | schematic | >= 40 | 141 / 143 | 100 / 101 | 204 / 207 |
+| amplifier 1 / 2 phase margin (deg) | amp_loop | schematic | >= 55 | 80.1 / 80.2 | 82.7 / 83.0 | 75.9 / 76.4 |
+| amplifier 1 unity-gain frequency / phase margin in the drawn core (MHz / deg) | amp_loop | extracted | >= 55 deg | 111 / 82.0 | 83.1 / 83.7 | 152 / 79.5 |
+| amplifier 1 / 2 common-mode loop phase margin (deg) | amp_cmfb | schematic | >= 45 | 67.9 / 64.2 | 70.9 / 66.9 | 63.7 / 60.1 |
+| output gap to ground, worst (V) | amp_swing | schematic | <= 0.25 | 0.221 | 0.207 | 0.238 |
+| output gap to the supply, worst (V) | amp_swing | schematic | <= 0.25 | 0.225 | 0.211 | 0.241 |
 | comparator, 1 mV to retimed decision (ns) | comp_resolve | schematic | <= 10 | 1.29 | 2.71 | 0.86 |
 | comparator offset sigma, 30 samples (mV) | comp_offset | schematic | <= 5 (stretch) | 2.69 | | |
-| oscillator error from fs/4 at the searched code (%) | osc_trim | schematic | <= 0.6 | 0.202 | 0.272 | 0.022 |
-| searched range and code | osc_trim, tone | schematic | | 0, 86 | 0, 27 | 1, 85 |
-| tone gain, 2 MHz at -6 dBFS, 256 cycles (dB) | tone | schematic | +-1.5 | -0.248 | 0.005 | 0.019 |
-| supply current while converting (mA) | tone | schematic | <= 3 at tt | 1.098 | 0.741 | 1.765 |
-| bias settling after supply ramps, worst (us) | bias_start | schematic | <= 20 | | 0.66 | |
-| oscillator start from a supply ramp (us) | osc_start | schematic | <= 100 | 2.55 | 3.96 | 1.76 |
-| pulse at 2 Ts (mV), then 3 to 6 Ts over 2 Ts, 10 mismatch samples | pulse | schematic | >= 20; 0, -1, 0, +1 (+-0.25) | 477 to 480; 0.030 to 0.038, -1.017 to -1.009, -0.036 to -0.019, 0.996 to 1.010 | | |
-| code steps to the nearer end of the range | osc_trim | schematic | >= 4 | 40 | 27 | 41 |
-| converting AC resonance from fs/4 (%) | osc_trim | schematic | <= 0.6 | 0.062 | 0.062 | 0.316 |
-| signed damping 1/Q of the converting resonator | osc_trim | schematic | -0.0033 to 0.0125 | 0.0051 | -0.0053 (open) | 0.0121 |
-| oscillator-mode pulling (%) | osc_trim | schematic | | -0.258 | -0.326 | -0.269 |
+| oscillator error from fs/4 at the searched code (%) | osc_trim | schematic | <= 0.6 | 0.128 | 0.094 | 0.232 |
+| searched range and code | osc_trim, tone | schematic | | 0, 86 | 0, 27 | 1, 86 |
+| tone gain, 2 MHz at -6 dBFS, 256 cycles (dB) | tone | schematic | +-1.5 | -0.248 | 0.019 | -0.248 |
+| supply current while converting (mA) | tone | schematic | <= 3 at tt | 1.104 | 0.730 | 1.807 |
+| bias settling after supply ramps, worst (us) | bias_start | schematic | <= 20 | 0.41 | 0.66 | 0.33 |
+| oscillator start from a supply ramp (us) | osc_start | schematic | <= 100 | 2.71 | 3.87 | 1.91 |
+| pulse at 2 Ts (mV), then 3 to 6 Ts over 2 Ts, 10 mismatch samples | pulse | schematic | >= 20; 0, -1, 0, +1 (+-0.25) | 476 to 479; 0.030 to 0.038, -1.020 to -1.009, -0.035 to -0.019, 0.998 to 1.015 | | |
+| code steps to the nearer end of the range | osc_trim | schematic | >= 4 | 40 | 27 | 40 |
+| converting AC resonance from fs/4 (%) | osc_trim | schematic | <= 0.6 | 0.105 | 0.085 | 0.050 |
+| signed damping 1/Q of the converting resonator | osc_trim | schematic | -0.0033 to 0.0125 | 0.0043 | -0.0066 (open) | 0.0116 |
+| oscillator-mode pulling (%) | osc_trim | schematic | | -0.224 | -0.199 | -0.250 |
 | oscillator shift from input tone and blocker (%) | osc_inject | schematic | <= 0.05 | 0.0000 | | |
-| slow hot crossing (ss_cold at 125 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | 0; 6.98; 7.31; -0.0041 (all open) | |
-| fast cold crossing (ff_hot at -40 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | | 11; 0.136; 0.124; 0.0093 |
+| slow hot crossing (ss_cold at 125 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | 12; 0.087; 0.122; -0.0003 | |
+| fast cold crossing (ff_hot at -40 C): landing, oscillator and converting error (%), damping | osc_trim | schematic | >= 4; <= 0.6; <= 0.6; -0.0033 to 0.0125 | | | 11; 0.109; 0.142; 0.0080 |
 
 The drawn core (doc/layout.png, 984 x 511 um) passes DRC in both decks and LVS (365 devices, 34
 ports), and the planted layout fault (tests/faults/ota1_inputs_swapped.patch) is caught by LVS.
