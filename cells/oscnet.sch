@@ -172,7 +172,7 @@ C {lab_pin.sym} 1060 770 0 0 {name=l111 lab=ib3}
 C {lab_pin.sym} 1020 800 0 0 {name=l112 lab=ib3}
 C {lab_pin.sym} 1060 830 0 0 {name=l113 lab=vssa}
 C {lab_pin.sym} 1060 800 0 0 {name=l114 lab=vssa}
-T {input shunt: in oscillator mode inap and inan go to vcm, so the open input gate's finger coupling (11 fF drawn) carries no input to inbp} 30 980 0 0 0.2 0.2 {}
+T {input shunt: in oscillator mode inap and inan go to vcm, so the open input gate's finger coupling (11 fF drawn) brings next to no input to inbp} 30 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MSNP L=0.15 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l201 lab=inap}
 C {lab_pin.sym} -20 1040 0 0 {name=l202 lab=osc_en}

@@ -107,7 +107,7 @@ C {lab_pin.sym} 1700 -450 0 0 {name=l58 lab=vssa}
 C {lab_pin.sym} 1700 -480 0 0 {name=l59 lab=vssa}
 T {the bleeds pull x low when the input pair is cut off, so the} -400 -320 0 0 0.2 0.2 {}
 T {resonator cannot settle with both outputs at ground} -400 -300 0 0 0.2 0.2 {}
-T {every ibias mirror is 2.5 times wider than its current needs, so the tail keeps 0.08 V or more above its vdsat at 1.62 V and 125 C:} -400 -270 0 0 0.2 0.2 {}
+T {every ibias mirror is 2.5 times as wide as in the first cut, at the same ratios, so the tail keeps 0.08 V or more above its vdsat at 1.62 V and 125 C:} -400 -270 0 0 0.2 0.2 {}
 T {in triode its conductance turns the two amplifiers into a regenerative common-mode ring that the error amplifier cannot hold} -400 -250 0 0 0.2 0.2 {}
 T {output stage, class ab} -400 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -40 0 0 {name=M15 L=0.5 W=64 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
