@@ -104,14 +104,16 @@ ends `SIGNOFF OPEN`.
 
 ## Status
 
-Every analog block is transistors, the core is drawn, passes DRC and LVS and is extracted, and the
-modulator converts at every locked corner; the calibration search lands with margin at every
-locked corner and at the crossings of the specification's ranges (schematic). The modulator's
-benches still simulate the schematic core with estimated wire loads: `make extract` gives the
-drawn core with its parallel fingers joined, which runs the benches at 1.3 to 1.9 times the
-schematic's time, but on it the oscillator-mode injection row misses and the slow hot die lands
-on code 0, so the extracted core is judged by its own configuration for now. Open, and listed in
+Every analog block is transistors, the core is drawn, and its own configuration
+(signoff/resonator.toml: DRC, LVS, extraction, the amplifier's phase margin on the extracted core)
+ends SIGNOFF PASS. The modulator converts at every locked corner, and the calibration search lands
+with margin at every locked corner and at the crossings of the specification's ranges
+(schematic). The modulator's benches still simulate the schematic core with estimated wire loads:
+`make extract` gives the drawn core with its parallel fingers joined, which runs the benches at
+1.3 to 1.9 times the schematic's time, but on it the oscillator runs above its converting
+resonance where the schematic runs below, so the search's count target lands tt 0.4% off with the
+damping past its row, and the slow hot die lands on code 0. Open, and listed in
 `signoff/pending` with figures: the damping at ss_cold, the extracted core in the modulator's
-benches, two figures at the fast low hot crossing that no row holds, the loop model, the
+benches, one figure at the fast low hot crossing that no row holds, the loop model, the
 calibration logic with its bench and flow, and the planted faults that go with those parts.
 doc/design_notes.rst records each failure with its cause, and the runs at the crossings.
