@@ -103,7 +103,9 @@ built yet.
      - serious
      - Amplifier currents raised by a third, Rz set between the slowest and fastest corners, and a
        signed damping measured from the phase slope through resonance. The 120 MHz target was not
-       reached: more current made the common-mode loops unstable at ss_cold (see the design notes).
+       reached: more current first put the tail sources in triode, which broke the common-mode
+       loops (mended with wider bias mirrors), and then missed the swing or the gain rows at ff_hot
+       (see the design notes).
      - Project row ``damping`` at every corner, and ``damping_slow_hot``, ``damping_fast_cold``
        through ``at``; it is met except at ss_cold (listed in ``signoff/pending``).
    * - amp_cmfb's private copy of the integrators had drifted from the resonator, and an extracted
