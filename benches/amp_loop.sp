@@ -33,8 +33,8 @@ op
 * Each amplifier is driven at its own virtual ground. Driven through the
 * resonator input, the extracted core's v1/vg1 at ff_hot flattened near
 * 1 dB from 100 to 400 MHz and rose above 500 MHz, while driven at vg1 the
-* same core falls through 0 dB at 153 MHz: some path from the input side
-* (not isolated) outgrows the amplifier there. The second amplifier is
+* same netlist falls through 0 dB near 150 MHz (doc/design_notes.rst): some
+* path from the input side (not isolated) outgrows the amplifier there. The second amplifier is
 * driven at vg2 for a like reason: near its unity-gain frequency v2 picks
 * up more through Rf from vg1 than from vg2.
 foreach amp 1 2

@@ -255,6 +255,16 @@ Extracted core in transient benches
    the damping, the modulator's benches stay on the schematic for now; ``make extract`` builds the
    joined netlist.
 
+Amplifier gain at its own virtual ground
+   On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
+   input, gave a ratio v1/vg1 that flattened near 1 dB from 100 to 400 MHz and rose above
+   500 MHz, so no unity-gain crossing was found (signoff run of resonator.toml before this
+   change). Driven at vg1 through 200 kohm, the same extracted netlist falls through 0 dB at
+   153 MHz with 80.2 degrees (scratch AC run). The bench now drives each amplifier at its own
+   virtual ground; the schematic figures moved by under 0.1 dB and 1 MHz (tt, ss_cold, ff_hot),
+   and the extracted core of the final design gives 152 MHz and 79.5 degrees at ff_hot (CI run).
+   The path that outgrows the amplifier when driven through the input was not isolated.
+
 Input coupling in oscillator mode
    On the extracted core osc_inject moved the oscillator by 0.089% at tt (row: 0.05%; 0.0000
    on the schematic). In oscillator mode the open input gate left inap carrying the input, and
