@@ -11,7 +11,7 @@ BLOCKS := ota banks resnet
 
 all: tone
 
-netlist: $(NETLISTS) build/core/resonator.spice build/core/resonator_loaded.spice
+netlist: $(NETLISTS) build/core/resonator.spice
 
 build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -22,10 +22,6 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 build/core/resonator.spice: spice/resonator.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/core
 	cat $^ > $@
-
-# the same with the estimated wire loads inside the resonator, for the modulator's schematic runs
-build/core/resonator_loaded.spice: build/core/resonator.spice spice/wire_loads.spice
-	sed '/^\.ends resonator/e grep -v "^\*" spice/wire_loads.spice' build/core/resonator.spice > $@
 
 layout: build/layout/resonator.gds
 
@@ -40,8 +36,8 @@ build/layout/resonator.gds: layout/resonator.tcl $(BLOCKS:%=layout/%.tcl)
 	$(MAGIC) layout/resonator.tcl > build/layout.log 2>&1
 	@test -s $@ || { echo "layout: no $@, see build/layout.log"; exit 1; }
 
-# the drawn core extracted (capacitance only) with its parallel fingers joined, for running the
-# modulator's benches on the drawn core (see doc/design_notes.rst, extracted core in transient benches)
+# the drawn core extracted (capacitance only) with its parallel fingers joined: the resonator that
+# every bench of the modulator simulates (doc/design_notes.rst, extracted core in transient benches)
 extract: build/core/resonator_extracted.spice
 
 build/core/resonator_extracted.spice: build/layout/resonator.gds layout/extract.tcl layout/merge.py
@@ -51,15 +47,19 @@ build/core/resonator_extracted.spice: build/layout/resonator.gds layout/extract.
 	@test -s build/extract/resonator_drawn.spice || { echo "extract: no netlist, see build/extract.log"; exit 1; }
 	$(PYTHON) layout/merge.py build/extract/resonator_drawn.spice $@
 
-tone: netlist layout
+tone: netlist extract
 	signoff sim $(CONFIG) tone --corner tt
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+# both configurations at once: the core's (two cores, a few minutes) beside the modulator's
+signoff: netlist extract
+	signoff run -j 2 $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); modulator=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "signoff run $(CORE_CONFIG):"; cat build/signoff_core.log; \
+	test $$modulator -eq 0 && test $$core_status -eq 0
 
 check: test signoff
 

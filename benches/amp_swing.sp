@@ -69,10 +69,13 @@ foreach amp 1 2
     set x0 = "$&xz"
   end
 
+  * steps of 0.1 V while the gain stays above 3/4 of its value at rest, then from the last
+  * such point in steps of 0.02 V to where it halves (fewer operating points on the drawn core)
   foreach dir 1 -1
     set x = "$x0"
     set n = 0
     set go = 1
+    set fine = 0
     while $go > 0
       if $amp = 1
         alter vd2p dc = $x/2
@@ -98,23 +101,40 @@ foreach amp 1 2
         let gain = mag((v(v2p) - v(v2n))/(v(vg2p) - v(vg2n)))
       end
       set g = "$&gain"
+      set keep = 1
       if $n = 0
         set gmid = "$g"
       else
         let half = $gmid/2
-        if $g < $&half
-          let frac = ($gp - half)/($gp - $g)
-          let high_gap = $vs - ($hp + frac*($h - $hp))
-          let low_gap = $lp + frac*($l - $lp)
-          echo low_gap_v = $&low_gap
-          echo high_gap_v = $&high_gap
-          set go = 0
+        let three = 0.75*$gmid
+        if $fine = 0
+          if $g < $&three
+            * back to the last coarse point, kept in gp, hp, lp and xp
+            set fine = 1
+            set keep = 0
+          end
+        else
+          if $g < $&half
+            let frac = ($gp - half)/($gp - $g)
+            let high_gap = $vs - ($hp + frac*($h - $hp))
+            let low_gap = $lp + frac*($l - $lp)
+            echo low_gap_v = $&low_gap
+            echo high_gap_v = $&high_gap
+            set go = 0
+          end
         end
       end
-      set gp = "$g"
-      set hp = "$h"
-      set lp = "$l"
-      let next = $x + $dir*0.02
+      if $keep > 0
+        set gp = "$g"
+        set hp = "$h"
+        set lp = "$l"
+        set xp = "$x"
+      end
+      if $fine > 0
+        let next = $xp + $dir*0.02
+      else
+        let next = $x + $dir*0.1
+      end
       set x = "$&next"
       let count = $n + 1
       set n = "$&count"

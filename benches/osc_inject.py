@@ -5,6 +5,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import oscillator, spice, trim  # noqa: E402
 
 FULL_SCALE = 0.556
+# the blocker beats with the oscillator at 200 kHz and moves each period by up to 0.25%: over
+# 40 us (eight beats) that phase modulation moves the mean by under 0.01%, over the 14 us of a
+# trim run by up to 0.03%, which the 0.05% row cannot resolve (doc/design_notes.rst)
+STOP = 46e-6
 
 
 def tones(corner, side):
@@ -20,8 +24,8 @@ def main():
     corner = spice.Corner()
     found = trim.search(corner)
     rng, code = found['rng'], found['code']
-    quiet = oscillator.transient(corner, rng, code, corner.folder / 'quiet', 'quiet')
-    driven = oscillator.transient(corner, rng, code, corner.folder / 'driven', 'driven',
+    quiet = oscillator.transient(corner, rng, code, corner.folder / 'quiet', 'quiet', stop=STOP)
+    driven = oscillator.transient(corner, rng, code, corner.folder / 'driven', 'driven', stop=STOP,
                                   sources=(tones(corner, 1), tones(corner, -1)))
     print(f'shift_pct = {abs(driven / quiet - 1) * 100:.4f}')
     print(f'range = {rng}')

@@ -8,20 +8,20 @@ rsp sigp inp 1k
 rsn sign inn 1k
 vosc osc_en 0 0
 
-* the range and code that the search picks at tt (range 0, code 86): bank 1 at 43, bank 2 at 43
-vrng rng 0 0
+* the range and code that the search picks at tt on the drawn core (range 1, code 17): bank 1 at 9, bank 2 at 8
+vrng rng 0 {vdd}
 vb1_0 b1_0 0 {vdd}
-vb1_1 b1_1 0 {vdd}
+vb1_1 b1_1 0 0
 vb1_2 b1_2 0 0
 vb1_3 b1_3 0 {vdd}
 vb1_4 b1_4 0 0
-vb1_5 b1_5 0 {vdd}
-vb2_0 b2_0 0 {vdd}
-vb2_1 b2_1 0 {vdd}
+vb1_5 b1_5 0 0
+vb2_0 b2_0 0 0
+vb2_1 b2_1 0 0
 vb2_2 b2_2 0 0
 vb2_3 b2_3 0 {vdd}
 vb2_4 b2_4 0 0
-vb2_5 b2_5 0 {vdd}
+vb2_5 b2_5 0 0
 
 xbias ib1 ib2 ib3 vcm vdda 0 bias
 xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en rng

@@ -19,12 +19,12 @@ C {iopin.sym} -400 -360 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -400 -340 0 0 {name=p12 lab=vssa}
 T {top plates (c0) at the switches, bottom plates (c1) at the output side} -400 -800 0 0 0.2 0.2 {}
 T {The bottom plate's substrate capacitance then loads the driven output instead of the virtual ground.} -400 -780 0 0 0.2 0.2 {}
-T {fixed part, 79 units: 0.63 c0} -200 -700 0 0 0.2 0.2 {}
+T {fixed part, 65 units: 0.52 c0} -200 -700 0 0 0.2 0.2 {}
 T {units throughout, so edge terms track between fixed part, range plate and bits} -200 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -600 0 0 {name=C1 model=cap_mim_m3_1 W=2.667 L=2.667 MF=79 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -600 0 0 {name=C1 model=cap_mim_m3_1 W=2.667 L=2.667 MF=65 spiceprefix=X}
 C {lab_pin.sym} -100 -630 0 0 {name=l1 lab=ga}
 C {lab_pin.sym} -100 -570 0 0 {name=l2 lab=xa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=C2 model=cap_mim_m3_1 W=2.667 L=2.667 MF=79 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=C2 model=cap_mim_m3_1 W=2.667 L=2.667 MF=65 spiceprefix=X}
 C {lab_pin.sym} 100 -630 0 0 {name=l3 lab=gb}
 C {lab_pin.sym} 100 -570 0 0 {name=l4 lab=xb}
 T {unit 15.87 fF at tt, bit k is 2^k units} -200 -470 0 0 0.2 0.2 {}

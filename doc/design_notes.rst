@@ -99,14 +99,30 @@ Range plate
 Fixed part for the drawn core
    The drawn core's wiring adds about 7% to each integrator's capacitance at code 0 (osc_trim on
    the extracted core: 2.003 MHz at range 0 code 0 at ss_cold with 125 C against 2.150 MHz on
-   the schematic), so with 79 fixed units the slow hot die lands on code 0 there, and its damping
-   is 0.0196. One bank unit moves the code by two steps, because the code is split between both
-   banks. A scratch build with 65 fixed units (12 rows of the common-centroid array) landed the
-   extracted core on range 0 code 27 at the slow hot crossing (damping -0.0021) and range 1
-   code 117 at the fast cold one, but moved the damping at ss_cold from -0.0001 to -0.0044
-   (osc_trim on the extracted core, both builds). The schematic alone would run out of range at
-   the fast cold crossing with 65 units. Not taken while the modulator's benches run the
-   schematic; ``extracted_benches`` in ``signoff/pending`` holds it.
+   the schematic), so with 79 fixed units the slow hot die landed on code 0 there, with a
+   damping of 0.0159 (Rz = 6.3 um). One bank unit moves the code by two steps, because the code
+   is split between both banks, and the common-centroid array takes 79 or 65 units (each half's
+   total fills 14 segments). The fixed part is now 65 units (12 rows of the array; the unit and
+   the range plate are unchanged). On the extracted core (Rz = 6.3 um, count target 1024.5) the
+   search then landed range 1 code 17 at tt, range 0 code 40 at ss_cold, range 1 code 89 at
+   ff_hot, range 0 code 27 at the slow hot crossing and range 1 code 117 at the fast cold one,
+   with both errors under 0.47% everywhere, but the damping at ss_cold fell from -0.0032 to
+   -0.0074 (next note). The schematic alone would run out of range at the fast cold crossing
+   with 65 units; the schematic is no longer what the benches simulate.
+
+Damping on the drawn core
+   On the extracted core the damping does not follow the amplifiers' speed as on the schematic.
+   With 79 fixed units and Rz = 6.3 um it read -0.0032 at ss_cold, 0.0099 at tt and 0.0045 at
+   ff_hot (on the schematic -0.0066, 0.0043 and 0.0116). With 65 units every corner moved down:
+   -0.0074 at ss_cold, -0.0053 at the slow hot crossing, 0.0039 at tt, -0.0011 at the fast cold
+   crossing and 0.0057 at ff_hot, a spread of 0.013 against the row's window of 0.0158. The
+   searched code rises by about 28 steps, so more of each integrator's capacitance sits behind
+   the bank switches; no run separated that from the other changes. Rz = 7.2 um raised every
+   corner by 0.007 to 0.009 (ss_cold 0.0013, ff_hot 0.0126), and Rz = 6.9 um (929 ohm, one op
+   run at tt) centres the window: -0.0016 at ss_cold, 0.0010 at the slow hot crossing, 0.0093 at
+   tt, 0.0030 at the fast cold crossing and 0.0103 at ff_hot. All figures are osc_trim on the
+   extracted core, scratch runs of each build at the three corners with their ``at`` runs. The
+   damping row, unmet at ss_cold on the schematic core, is met on the drawn core.
 
 Resistor widths and segments
    The kit draws res_high_po only in its fixed widths, so the 1 um resistors became 1.41 um (Rq
@@ -222,11 +238,17 @@ Oscillator at the slow hot crossing
    is 5% under the ratio (4.75 um), which keeps the swing gap at ff_hot 0.241 V.
 
 Oscillator pulling
-   The search's count target is 1022.5, between the modes, because the oscillator runs 0.20 to
-   0.25% below the converting resonance (osc_trim at the three corners, schematic; 0.19 to 0.24%
-   at the crossings). Measured at tt only, a 1.5 times
-   longer Rq or half the limiter's tail current brings the pulling to -0.10 to -0.15%; neither is
-   taken yet because both move the drawn oscnet.
+   On the schematic the oscillator ran 0.20 to 0.25% below the converting resonance (osc_trim at
+   the three corners; 0.19 to 0.24% at the crossings), and the search's count target was 1022.5,
+   between the modes. Measured at tt only, a 1.5 times longer Rq or half the limiter's tail
+   current brought that pulling to -0.10 to -0.15%; neither was taken. On the drawn core the
+   oscillator runs 0.12 to 0.18% above the converting resonance (osc_trim on the extracted core,
+   the runs of the note above), so the count target is now 1024.5, half a count above 1024 so
+   that no count ties with it. Over RC factors from the fast cold to the slow hot die, the
+   search on a law fitted to the extracted core (tests/test_search.py, 0.15% pulling) lands at
+   most 0.39% off in oscillator mode and 0.35% off converting, and at least 7 steps inside its
+   range. The code step at the low end of range 0 is about 0.5%, so one die can land up to about
+   0.25% from the target; the worst converting error met is 0.44% (slow hot crossing).
 
 Extracted core in transient benches
    Magic's flat netlist of the core has every transistor finger as its own device (3167
@@ -243,17 +265,26 @@ Extracted core in transient benches
    at tt (three runs) took 437 s against 348 s on the schematic.
 
    Run on the joined extracted core (signoff sim with a scratch copy of the configuration, a build
-   with Rz = 6.6 um), the locked amplifier rows hold at the three corners (amp_loop 82 to 155 MHz,
-   80 to 85 deg; amp_cmfb 58.9 to 67.1 deg; swing gaps 0.205 to 0.239 V), and before the input
-   shunt (note "Input coupling in oscillator mode") osc_trim landed range 0 code 68 at tt, code 13
-   at ss_cold and range 1 code 62 at ff_hot with both errors under 0.37% and the damping at
-   0.01245, -0.0001 and 0.0068; the pulse rows held with the deck at code 68. With the shunt, tt
-   lands code 69 with errors of 0.40% and 0.48% and a damping of 0.0127: on the drawn core the
-   oscillator runs 0.07 to 0.11% above the converting resonance (the schematic runs 0.20 to 0.25%
-   below it), so the count target that the search sets between the modes for the schematic is on
-   the wrong side. With that, the slow hot die on code 0 (note "Fixed part for the drawn core") and
-   the damping, the modulator's benches stay on the schematic for now; ``make extract`` builds the
-   joined netlist.
+   with 79 fixed units and Rz = 6.6 um), the locked amplifier rows held at the three corners,
+   but before the input shunt (note "Input coupling in oscillator mode") osc_inject missed, and
+   with the shunt the count target set for the schematic's pulling landed tt 0.40% / 0.48% off
+   (note "Oscillator pulling"), and the slow hot die on code 0 (note "Fixed part for the drawn
+   core"). With those mended, the modulator's configuration simulates the drawn core: the
+   resonator cell of signoff/nitro_notch.toml names the layout and takes the joined extracted
+   netlist (``make extract``) as its netlist and its extraction, and the estimated wire loads
+   of the schematic runs are gone. signoff/resonator.toml still judges the core's layout with
+   signoff's own extraction.
+
+Run time on the drawn core
+   The first whole ``signoff run`` of the modulator's configuration on the extracted core took
+   28.1 minutes alone (against 19.2 on the schematic core in CI). Each operating point of the
+   core took about three times as long as on the schematic, and amp_swing, which stepped the
+   drive by 0.02 V with an operating point and an AC point at each step, ran 12.5 minutes at
+   each corner on three of the eight cores, so the tone bench (16.5 minutes a corner) started
+   late. amp_swing now steps by 0.1 V while the gain stays above 3/4 of its value at rest, then
+   by 0.02 V from the last such point, on the same grid: at tt it printed the same eight
+   figures to the last digit with 107 analyses instead of 259 (signoff sim, extracted core).
+   ``make check`` runs the core's configuration beside the modulator's.
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
@@ -275,6 +306,19 @@ Input coupling in oscillator mode
    osc_inject on the extracted core gives 0.0058% (tt, range 0 code 69); on the schematic it
    stays 0.0000.
 
+Injection read over whole beats
+   With the drawn core's final banks, osc_inject gave 0.0501% at tt (range 1 code 17; row
+   0.05%), against 0.0051% on the build before (79 fixed units, range 0 code 69; signoff sim on
+   the extracted core, both). The coupling had not changed: in both runs the 2.2 MHz blocker
+   phase-modulates the oscillator at the 200 kHz beat by 1.89 / 1.90 ns (a least-squares fit of
+   the driven run's rising crossings), which moves single periods by up to 0.25%. The bench's
+   mean over the crossings from 6 to 20 us spans 2.7 beats, so that modulation alone moves it
+   by up to about 0.03% depending on where the beats fall, and the figure swung between builds
+   with the same coupling. Both transients now run to 46 us, eight beats, which bounds that
+   error under 0.01% while a real shift of 0.05% still adds 20 ns over the window; the figure
+   is the same mean over the crossings. The coupling itself (the input resistor's interleaved
+   segments, note "Input coupling in oscillator mode") is unchanged.
+
 Resistor noise
    Under the sign-off models res_high_po is noisy in .noise: 40.2 kohm gives 25.8 nV/rtHz at
    27 C, exactly 4kTR (resistor_noise bench at tt). The first cut's note that the poly resistors
@@ -285,7 +329,8 @@ Where matching matters
    it (fixed seeds, the kit's mismatch models, tt):
 
    - the comparator's input pair (offset): comp_offset, 30 samples, offset sigma row;
-   - the summer's unit resistors (the ratio Rd/Ra that weighs the direct DAC term T3) and both
+   - the summer's unit resistors (the ratio Rd/Ra that weighs the direct DAC term T3; each
+     chain is one instance array of separate units, so each unit draws its own mismatch) and both
      DAC drivers (the feedback pulse into vg1 and the direct pulse into the summing node): the
      pulse rows, 10 samples, every sample within the windows of the pulse at 2 Ts and the
      3 to 6 Ts shape;
@@ -299,15 +344,25 @@ Where matching matters
 Crossed corners
    Each block's shortest bench ran once, outside CI, at the crossings of the specification's
    ranges (signoff sim with the crossings added as corners to a scratch copy of the
-   configuration, schematic core, after the tail fix above). The first round, before that fix,
-   failed amp_cmfb at slow hot (30.8 / 28.6 deg), fast low hot (23.2 / 27.4) and slow RC low
+   configuration). A first round on the schematic core, before the tail fix above, failed
+   amp_cmfb at slow hot (30.8 / 28.6 deg), fast low hot (23.2 / 27.4) and slow RC low
    (40.7 / 35.7), and osc_trim at both hot crossings with 1.62 V (the oscillator 7 to 10% low).
-   In this round one figure misses, at fast low hot (ff, 1.62 V, 125 C), where no row holds
-   it: the second amplifier's gain is 59.4 dB against the 60 dB of the locked corners
-   (``signoff/pending``). The amplifier rows and osc_start ran with Rz = 6.6 um, osc_trim with the 6.3 um
-   that is drawn now (at 6.6 um the damping at fast low hot was 0.0126). On the extracted core
-   the search would land the slow hot die on code 0 (``signoff/pending``), because the drawn
-   core's capacitance moves that die's resonance down.
+   A second round on the schematic core after the fix failed only the second amplifier's gain at
+   fast low hot (59.4 dB).
+
+   The table is the round on the drawn core as it is now (extracted core, 65 fixed units,
+   Rz = 6.9 um, count target 1024.5). The slow hot and fast cold rows of osc_trim are those of
+   the locked corners' ``at`` runs; osc_trim's runs at a crossing also ran at -40 C and 125 C,
+   and tt's at both ends (scratch runs of the same design), which gave the last rows. Three
+   figures miss where no row holds them, and are listed in ``signoff/pending``: the second
+   amplifier's gain at fast low hot (59.0 dB against the 60 dB of the locked rows); the landing
+   of a slow die with RC low at -40 C (ss, 1.8 V: range 1 code 124, 2 steps from the top against
+   the 4 of the landing rows, both errors under 0.32%); and the damping at tt and 125 C (0.0129
+   against 0.0125, a lossy Q of 78). A range plate of 54 units (search threshold at code 116)
+   landed that slow die at code 95 with every landing, resonance and damping row met (osc_trim
+   on a scratch build of the extracted core; its damping at tt and 125 C was 0.0136), but its
+   wider range switch failed Magic's LU.3 rule (P-diffusion too far from an N-tap) and was not
+   taken.
 
    .. list-table::
       :header-rows: 1
@@ -319,76 +374,96 @@ Crossed corners
       * - amp_loop
         - slow hot
         - gain / UGF / PM, amplifier 1
-        - 68.2 dB / 106 MHz / 82.8 deg: pass
+        - 68.5 dB / 89.4 MHz / 85.3 deg: pass
       * - amp_loop
         - fast cold
         - gain / UGF / PM, amplifier 1
-        - 72.1 dB / 199 MHz / 80.2 deg: pass
+        - 72.2 dB / 153 MHz / 83.2 deg: pass
       * - amp_loop
         - fast low hot
         - gain / UGF / PM, amplifier 2
-        - 59.4 dB / 187 MHz / 75.2 deg: fail (gain)
+        - 59.0 dB / 143 MHz / 80.2 deg: fail (gain)
       * - amp_loop
         - slow RC low
         - gain / UGF / PM, amplifier 1
-        - 71.6 dB / 194 MHz / 75.8 deg: pass
+        - 71.8 dB / 151 MHz / 79.8 deg: pass
       * - amp_loop
         - fast RC high
         - gain / UGF / PM, amplifier 1
-        - 69.1 dB / 107 MHz / 85.3 deg: pass
+        - 69.2 dB / 88.9 MHz / 87.2 deg: pass
       * - amp_cmfb
         - slow hot
         - common-mode PM, amplifiers 1 / 2
-        - 58.9 / 56.5 deg: pass
+        - 57.7 / 55.3 deg: pass
       * - amp_cmfb
         - fast cold
         - common-mode PM, amplifiers 1 / 2
-        - 68.4 / 65.0 deg: pass
+        - 65.1 / 61.7 deg: pass
       * - amp_cmfb
         - fast low hot
         - common-mode PM, amplifiers 1 / 2
-        - 55.5 / 56.2 deg: pass
+        - 56.9 / 58.1 deg: pass
       * - amp_cmfb
         - slow RC low
         - common-mode PM, amplifiers 1 / 2
-        - 60.2 / 56.4 deg: pass
+        - 57.8 / 54.1 deg: pass
       * - amp_cmfb
         - fast RC high
         - common-mode PM, amplifiers 1 / 2
-        - 72.1 / 68.5 deg: pass
+        - 68.8 / 65.1 deg: pass
       * - amp_swing
-        - all five
+        - all five (at 1.62 V, -40 C)
         - worst gap to ground / to the supply
-        - 0.238 / 0.241 V at most: pass
+        - 0.239 / 0.238 V at most: pass
       * - comp_resolve
         - all five
         - 1 mV to retimed decision
-        - 0.81 to 1.98 ns: pass (earlier run; block unchanged)
+        - 0.81 to 1.98 ns: pass (schematic, earlier run; block unchanged)
       * - bias_start
         - all five
         - settling after supply ramps
-        - 0.25 to 0.58 us: pass (earlier run; block unchanged)
+        - 0.25 to 0.58 us: pass (schematic, earlier run; block unchanged)
       * - osc_start
         - all five
         - start from a supply ramp
-        - 2.0 to 3.6 us: pass
+        - 1.64 to 2.42 us: pass
       * - osc_trim
         - slow hot
         - landing, oscillator and converting error, damping
-        - 12 steps, 0.087 %, 0.122 %, -0.0003: pass
+        - 27 steps, 0.228 %, 0.443 %, 0.0010: pass
       * - osc_trim
         - fast cold
         - landing, oscillator and converting error, damping
-        - 11 steps, 0.109 %, 0.142 %, 0.0080: pass
+        - 9 steps, 0.265 %, 0.275 %, 0.0030: pass
       * - osc_trim
         - fast low hot
         - landing, oscillator and converting error, damping
-        - 41 steps, 0.021 %, 0.245 %, 0.0108: pass
+        - 37 steps, 0.009 %, 0.034 %, 0.0094: pass
       * - osc_trim
         - slow RC low
         - landing, oscillator and converting error, damping
-        - 15 steps, 0.204 %, 0.051 %, 0.0098: pass
+        - 13 steps, 0.088 %, 0.099 %, 0.0091: pass
       * - osc_trim
         - fast RC high
         - landing, oscillator and converting error, damping
-        - 19 steps, 0.114 %, 0.328 %, -0.0017: pass
+        - 33 steps, 0.434 %, 0.263 %, 0.0065: pass
+      * - osc_trim
+        - slow RC low at -40 C
+        - landing, oscillator and converting error, damping
+        - 2 steps, 0.290 %, 0.317 %, 0.0025: fail (landing)
+      * - osc_trim
+        - slow RC low at 125 C
+        - landing, oscillator and converting error, damping
+        - 32 steps, 0.033 %, 0.055 %, 0.0062: pass
+      * - osc_trim
+        - fast RC high at -40 C / 125 C
+        - landing, oscillator and converting error, damping
+        - 36 / 25 steps, 0.179 / 0.009 %, 0.004 / 0.194 %, -0.0004 / 0.0046: pass
+      * - osc_trim
+        - fast low hot at -40 C
+        - landing, oscillator and converting error, damping
+        - 10 steps, 0.077 %, 0.101 %, 0.0010: pass
+      * - osc_trim
+        - tt at 125 C / -40 C
+        - landing, oscillator and converting error, damping
+        - 45 / 21 steps, 0.186 / 0.100 %, 0.080 / 0.200 %, 0.0129 / 0.0031: fail at 125 C (damping)

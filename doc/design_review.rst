@@ -22,9 +22,10 @@ built yet.
      - serious
      - 7-bit code: bank 1 takes (code + 1) >> 1 and bank 2 takes code >> 1, so each step moves f
        by half a bank step; seven successive-approximation windows and a nearest-code window.
-     - ``tests/test_search.py`` sweeps the RC factor from 0.73 to 1.35 with the range window and a
-       0.25% oscillator pulling (worst 0.40% in oscillator mode and 0.44% converting, against the
-       review's 0.45%); row ``resonance`` (osc_trim) at every corner.
+     - ``tests/test_search.py`` sweeps the RC factor from 0.70 to 1.42 with the range window, on a
+       law fitted to the extracted core with 0.15% oscillator pulling (worst 0.39% in oscillator
+       mode and 0.35% converting, against the review's 0.45%); row ``resonance`` (osc_trim) at
+       every corner.
    * - Finite amplifier bandwidth pulls f0 2.5 to 4.5% low; with the bank centred on 1/(RC) the
        search at ss_cold ends on code 0 with about 1% error.
      - serious
@@ -88,8 +89,9 @@ built yet.
        so a high-RC die cannot be centred from about room temperature to 125 C (and a low-RC die
        near -40 C). The locked corners pair high RC only with cold and low RC only with hot.
      - serious
-     - Each bank half has a fixed part of 79 units (0.63 C0) and a range plate of 40 units
-       (0.32 C0) switched by rng; the search's first window at code 96 of range 0 picks the range.
+     - Each bank half has a fixed part of 65 units (0.52 C0; 79 units before the drawn core's
+       wiring was known) and a range plate of 40 units (0.32 C0) switched by rng; the search's
+       first window at code 96 of range 0 picks the range.
      - Project rows ``trim_landing_slow_hot`` and ``trim_landing_fast_cold`` (osc_trim through
        ``at``); ``tests/test_search.py`` (every RC factor lands 4 steps or more inside a range).
    * - The modulus margin at unity quantizer gain in the design's own units restates the declared
@@ -105,9 +107,10 @@ built yet.
        signed damping measured from the phase slope through resonance. The 120 MHz target was not
        reached: more current first put the tail sources in triode, which broke the common-mode
        loops (mended with wider bias mirrors), and then missed the swing or the gain rows at ff_hot
-       (see the design notes).
+       (see the design notes). On the drawn core, Rz = 6.9 um holds every damping row.
      - Project row ``damping`` at every corner, and ``damping_slow_hot``, ``damping_fast_cold``
-       through ``at``; it is met except at ss_cold (listed in ``signoff/pending``).
+       through ``at``, on the extracted core; tt at 125 C, which no row holds, reads 0.0129
+       (listed in ``signoff/pending``).
    * - amp_cmfb's private copy of the integrators had drifted from the resonator, and an extracted
        core hides each amplifier's common-mode loop.
      - serious

@@ -1,11 +1,11 @@
 # unit capacitor and counts per bank half
 set unit_w 2.667
-set fixed_units 79
+set fixed_units 65
 set range_units 40
 set bit_units {1 2 4 8 16 32}
 set segment_pairs 7
 # fill of one side of a half, from the centre outward: runs of group:cells, a bare group takes what is left
-set fill_order {fixed single range bit4:4 bit1 bit5:9 bit3 bit5 bit4 bit2}
+set fill_order {fixed single range bit4:7 bit4 bit1 bit5:10 bit5 bit3 bit2}
 
 # switch sizes (um): width per finger, length
 set n_gate_w 1.0

@@ -6,8 +6,9 @@ CODES = 127
 TOP = 126
 THRESHOLD = 96
 
-# between the two modes: the oscillator runs about 0.25% below the converting resonance
-TARGET = 1022.5
+# between the two modes: on the drawn core the oscillator runs 0.12 to 0.18% above the converting
+# resonance, so the count that the search aims at lies above 1024 (a half count: no tie)
+TARGET = 1024.5
 
 
 def bank_codes(code):

@@ -6,16 +6,17 @@ from model.search import FS, TARGET, THRESHOLD, TOP, bank_codes, calibrate, coun
 QUARTER = FS / 4
 
 
-PULLING = -0.0025
+PULLING = 0.0015
 
 
-def bank_law(rc_factor, placement=1.03, pulling=PULLING):
-    """Oscillator of two integrators whose halves hold 79 units, 40 more in range 1, and the bank's
-    bits, in units of C0/126, with RC scaled by rc_factor."""
+def bank_law(rc_factor, placement=1.062, pulling=PULLING):
+    """Oscillator of two integrators whose halves hold 65 units, 40 more in range 1, and the bank's
+    bits, in units of C0/126, with 5 units of the drawn core's wiring and RC scaled by rc_factor
+    (placement and wiring fit the extracted core's resonance at both ends of range 1 at tt)."""
     def law(rng, code):
         bank1, bank2 = bank_codes(code)
-        c1 = (79 + 40 * rng + bank1) / 126
-        c2 = (79 + 40 * rng + bank2) / 126
+        c1 = (65 + 5 + 40 * rng + bank1) / 126
+        c2 = (65 + 5 + 40 * rng + bank2) / 126
         return QUARTER * (1 + pulling) / (placement * rc_factor * np.sqrt(c1 * c2))
     return law
 
@@ -37,8 +38,8 @@ def test_count_scales_with_frequency():
 
 
 def test_target_lies_between_the_modes():
-    # the oscillator runs below the converting resonance, so the target sits under 1024
-    assert 1020 < TARGET < 1024
+    # the drawn core's oscillator runs above the converting resonance, so the target sits over 1024
+    assert 1024 < TARGET < 1026
     assert TARGET != int(TARGET)
 
 
@@ -92,16 +93,16 @@ def test_search_ends():
 
 
 def test_rc_factor_sweep_error():
-    # RC from the fast die at -40 C to the slow die at 125 C, with a 0.25% oscillator pulling
+    # RC from the fast die at -40 C to the slow die at 125 C, with a 0.15% oscillator pulling
     worst_oscillator = worst_converting = 0.0
     narrowest = TOP
-    for rc_factor in np.linspace(0.73, 1.35, 1241):
+    for rc_factor in np.linspace(0.70, 1.42, 1441):
         law = bank_law(rc_factor)
         rng, code, _ = calibrate(law)
         worst_oscillator = max(worst_oscillator, abs(law(rng, code) / QUARTER - 1))
         worst_converting = max(worst_converting, abs(law(rng, code) / (1 + PULLING) / QUARTER - 1))
         narrowest = min(narrowest, landing_margin(code))
-    print(f'worst error over RC factor 0.73 to 1.35: oscillator {100 * worst_oscillator:.3f}%, '
+    print(f'worst error over RC factor 0.70 to 1.42: oscillator {100 * worst_oscillator:.3f}%, '
           f'converting {100 * worst_converting:.3f}%, narrowest landing {narrowest} steps')
     assert worst_oscillator <= 0.0045
     assert worst_converting <= 0.0045
