@@ -113,16 +113,17 @@ Fixed part for the drawn core
 Damping on the drawn core
    On the extracted core the damping does not follow the amplifiers' speed as on the schematic.
    With 79 fixed units and Rz = 6.3 um it read -0.0032 at ss_cold, 0.0099 at tt and 0.0045 at
-   ff_hot (on the schematic -0.0066, 0.0043 and 0.0116). With 65 units every corner moved down:
-   -0.0074 at ss_cold, -0.0053 at the slow hot crossing, 0.0039 at tt, -0.0011 at the fast cold
-   crossing and 0.0057 at ff_hot, a spread of 0.013 against the row's window of 0.0158. The
-   searched code rises by about 28 steps, so more of each integrator's capacitance sits behind
-   the bank switches; no run separated that from the other changes. Rz = 7.2 um raised every
-   corner by 0.007 to 0.009 (ss_cold 0.0013, ff_hot 0.0126), and Rz = 6.9 um (929 ohm, one op
-   run at tt) centres the window: -0.0016 at ss_cold, 0.0010 at the slow hot crossing, 0.0093 at
-   tt, 0.0030 at the fast cold crossing and 0.0103 at ff_hot. All figures are osc_trim on the
-   extracted core, scratch runs of each build at the three corners with their ``at`` runs. The
-   damping row, unmet at ss_cold on the schematic core, is met on the drawn core.
+   ff_hot (on the schematic -0.0066, 0.0043 and 0.0116). With 65 units ss_cold and tt moved down
+   and ff_hot up: -0.0074 at ss_cold, -0.0053 at the slow hot crossing, 0.0039 at tt, -0.0011 at
+   the fast cold crossing and 0.0057 at ff_hot, a spread of 0.013 against the row's window of
+   0.0158. At ss_cold the searched code rises by 27 steps, so more of each integrator's
+   capacitance sits behind the bank switches; no run separated that from the other changes.
+   Rz = 7.2 um raised every corner by 0.006 to 0.009 (ss_cold 0.0013, ff_hot 0.0126), and
+   Rz = 6.9 um (929 ohm, one op run at tt) centres the window: -0.0016 at ss_cold, 0.0010 at the
+   slow hot crossing, 0.0093 at tt, 0.0030 at the fast cold crossing and 0.0103 at ff_hot. All
+   figures are osc_trim on the extracted core, scratch runs of each build at the three corners
+   with their ``at`` runs. The damping row, unmet at ss_cold on the schematic core, is met on
+   the drawn core.
 
 Resistor widths and segments
    The kit draws res_high_po only in its fixed widths, so the 1 um resistors became 1.41 um (Rq
@@ -284,7 +285,10 @@ Run time on the drawn core
    late. amp_swing now steps by 0.1 V while the gain stays above 3/4 of its value at rest, then
    by 0.02 V from the last such point, on the same grid: at tt it printed the same eight
    figures to the last digit with 107 analyses instead of 259 (signoff sim, extracted core).
-   ``make check`` runs the core's configuration beside the modulator's.
+   ``make check`` runs the core's configuration beside the modulator's. The clean-clone
+   ``.ci/run`` of commit 1b9a38a took 27.5 minutes on 8 cores (make check 1649 s); the tone
+   bench, 17.5 minutes a corner there, started 8.5 minutes in, behind the amplifier, comparator
+   and calibration benches that signoff schedules first.
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
