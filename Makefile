@@ -28,7 +28,7 @@ layout: build/layout/resonator.gds
 # each block's script writes its cells under build/BLOCK; the core's script places and wires them
 build/layout/resonator.gds: layout/resonator.tcl $(BLOCKS:%=layout/%.tcl)
 	@mkdir -p build
-	rm -f $@ $(BLOCKS:%=build/%/%.gds)
+	rm -f $@ $(foreach b,$(BLOCKS),build/$(b)/$(b).gds)
 	for block in $(BLOCKS); do \
 	    $(MAGIC) layout/$$block.tcl > build/$$block.log 2>&1; \
 	    test -s build/$$block/$$block.gds || { echo "layout: $$block not drawn, see build/$$block.log"; exit 1; }; \
