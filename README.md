@@ -82,7 +82,7 @@ Two commands do everything from a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, draws and extracts the core, runs the calibration search and then the whole modulator on transistors at tt with a 2 MHz, -6 dBFS tone, and prints the tone's gain, the supply current, the range and the searched code |
+| `make` | netlists every schematic, draws and extracts the core, runs the calibration search and then the whole modulator on transistors at tt with a 2 MHz, -6 dBFS tone, and prints the tone's gain, the supply current, the range and the searched code; it fails when the bench prints no figures or misses one of its rows (the model_agreement row reads 'not measured' until the loop model is built) |
 | `make check` | the tests: pytest on the model and measurement code, then `signoff run` of signoff/resonator.toml (the drawn core) and of signoff/nitro_notch.toml (the modulator) |
 
 `bash .ci/run` installs what the project uses and calls `make check`.
