@@ -69,8 +69,9 @@ foreach amp 1 2
     set x0 = "$&xz"
   end
 
-  * steps of 0.1 V while the gain stays above 3/4 of its value at rest, then from the last
-  * such point in steps of 0.02 V to where it halves (fewer operating points on the drawn core)
+  * steps of 0.1 V until the gain has halved, then from the last coarse point in steps of
+  * 0.02 V to where it halves (the gain falls only as the output nears a rail; fewer operating
+  * points on the drawn core)
   foreach dir 1 -1
     set x = "$x0"
     set n = 0
@@ -106,9 +107,8 @@ foreach amp 1 2
         set gmid = "$g"
       else
         let half = $gmid/2
-        let three = 0.75*$gmid
         if $fine = 0
-          if $g < $&three
+          if $g < $&half
             * back to the last coarse point, kept in gp, hp, lp and xp
             set fine = 1
             set keep = 0

@@ -282,13 +282,18 @@ Run time on the drawn core
    core took about three times as long as on the schematic, and amp_swing, which stepped the
    drive by 0.02 V with an operating point and an AC point at each step, ran 12.5 minutes at
    each corner on three of the eight cores, so the tone bench (16.5 minutes a corner) started
-   late. amp_swing now steps by 0.1 V while the gain stays above 3/4 of its value at rest, then
-   by 0.02 V from the last such point, on the same grid: at tt it printed the same eight
-   figures to the last digit with 107 analyses instead of 259 (signoff sim, extracted core).
+   late. amp_swing now steps by 0.1 V until the gain has halved, then by 0.02 V from the last
+   coarse point, on the same grid; the gain falls only as the output nears a rail, so the
+   bracket around the half-gain point is the one the fine sweep alone would find. At the three
+   corners it printed the same 24 figures to the last digit as the clean-clone CI run of
+   1867268 (where the coarse steps stopped at 3/4 of the gain), with 75 to 103 analyses, against
+   107 to 135 there and 235 to 287 for the fine sweep alone (signoff sim and signoff run,
+   extracted core).
    ``make check`` runs the core's configuration beside the modulator's. The clean-clone
-   ``.ci/run`` of commit 1b9a38a took 27.5 minutes on 8 cores (make check 1649 s); the tone
-   bench, 17.5 minutes a corner there, started 8.5 minutes in, behind the amplifier, comparator
-   and calibration benches that signoff schedules first.
+   ``.ci/run`` of commit 1b9a38a took 27.5 minutes on 8 cores (make check 1649 s), that of
+   1867268 29.0 minutes (1740 s); the tone bench, 17.5 to 18.4 minutes a corner there, started
+   8.5 to 9.3 minutes in, behind the amplifier, comparator and calibration benches that signoff
+   schedules first.
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
