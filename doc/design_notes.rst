@@ -325,8 +325,11 @@ Injection read over whole beats
    by up to about 0.03% depending on where the beats fall, and the figure swung between builds
    with the same coupling. Both transients now run to 46 us, eight beats, which bounds that
    error under 0.01% while a real shift of 0.05% still adds 20 ns over the window; the figure
-   is the same mean over the crossings. The coupling itself (the input resistor's interleaved
-   segments, note "Input coupling in oscillator mode") is unchanged.
+   is the same mean over the crossings. The bench still prints the mean over 6 to 20 us of the
+   same runs as shift_14us_pct, which no row holds; it read 0.0501% on the waveforms of the CI
+   run of ccd48e4 (0.0046% over 46 us), and stays listed in ``signoff/pending`` as a miss. The
+   coupling itself (the input resistor's interleaved segments, note "Input coupling in
+   oscillator mode") is unchanged.
 
 Resistor noise
    Under the sign-off models res_high_po is noisy in .noise: 40.2 kohm gives 25.8 nV/rtHz at

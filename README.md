@@ -112,11 +112,12 @@ ends `SIGNOFF OPEN`.
 Every analog block is transistors, and the resonator core is drawn: its own configuration
 (signoff/resonator.toml: DRC, LVS, extraction, the amplifier's phase margin on the extracted core)
 ends SIGNOFF PASS, and every bench of the modulator simulates the drawn core, extracted. Every
-locked transistor row holds at the three corners, the calibration search lands with margin at
-every locked corner and at both extreme crossings of the specification's ranges, and the
-converting resonator is lossy with a Q of 80 or more, or gaining only beyond -300, at each of
-them. Open, and listed in `signoff/pending` with figures: three cases found at crossings that no
-row holds (the second amplifier's gain at ff, 1.62 V, 125 C; the landing of a slow die with RC low
-at -40 C; the damping at tt and 125 C), the loop model, the calibration logic with its bench and
-flow, and the planted faults that go with those parts. doc/design_notes.rst records each failure
-with its cause, and the runs at the crossings.
+locked transistor row holds at the three corners, the calibration search lands with margin at every
+locked corner and at both extreme crossings of the specification's ranges, and the converting
+resonator is lossy with a Q of 80 or more, or gaining only beyond -300, at each of them. Open, and
+listed in `signoff/pending` with figures: three cases found at crossings that no row holds (the
+second amplifier's gain at ff, 1.62 V, 125 C; the landing of a slow die with RC low at -40 C; the
+damping at tt and 125 C), osc_inject's shift read over its former 14 us window (0.0501% against
+0.05%; 0.0046% over the 46 us it now runs), the loop model, the calibration logic with its bench
+and flow, and the planted faults that go with those parts. doc/design_notes.rst records each
+failure with its cause, and the runs at the crossings.
