@@ -47,9 +47,8 @@ build/core/resonator_extracted.spice: build/layout/resonator.gds layout/extract.
 	@test -s build/extract/resonator_drawn.spice || { echo "extract: no netlist, see build/extract.log"; exit 1; }
 	$(PYTHON) layout/merge.py build/extract/resonator_drawn.spice $@
 
-# the main job: the tone bench at tt, as signoff runs it. signoff sim exits non-zero while a row
-# of the bench is not measured (model_agreement until the loop model exists, signoff/pending), so
-# this fails only when the bench printed no figures or a row it measured is missed
+# the main job: the tone bench at tt, as signoff runs it, with the loop model on the same stimulus.
+# It fails when the bench printed no figures or one of its rows is missed
 tone: netlist extract
 	@mkdir -p build
 	signoff sim $(CONFIG) tone --corner tt | tee build/tone.log

@@ -4,13 +4,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import iq, spice, trim  # noqa: E402
+from model import iq, mapped, mapping, spice, trim  # noqa: E402
 from model.search import FS  # noqa: E402
 
 CYCLES = 256
 KEPT = 240
-LEVEL = 0.5
-FULL_SCALE = 0.556
+LEVEL = mapped.LEVEL
+FULL_SCALE = mapped.FULL_SCALE
 
 
 def body(corner, rng, code):
@@ -55,7 +55,17 @@ def main():
     settled = time >= (CYCLES - KEPT) * period
     current = -(np.trapezoid(data[settled, 3] + data[settled, 5], time[settled]) /
                 (time[settled][-1] - time[settled][0]))
+
+    # the model on the same stimulus, from this bench's own runs at this corner
+    measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
+    fitted = mapped.parameters(measured, rng, code, corner.vdd)
+    modelled = mapped.tone(fitted, measured.noise_rms, 2e6, LEVEL * FULL_SCALE * corner.vdd, -np.pi / 2, KEPT,
+                           CYCLES - KEPT)
+    model_amplitude = iq.iq_amplitude((modelled + 1) // 2)
+
     print(f'gain_db = {20 * np.log10(amplitude / LEVEL):.3f}')
+    print(f'model_diff_db = {20 * np.log10(model_amplitude / amplitude):.3f}')
+    print(f'model_gain_db = {20 * np.log10(model_amplitude / LEVEL):.3f}')
     print(f'iq_amplitude = {amplitude:.4f}')
     print(f'idd_ma = {current * 1e3:.4f}')
     print(f'range = {rng}')

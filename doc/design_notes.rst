@@ -479,3 +479,42 @@ Crossed corners
         - tt at 125 C / -40 C
         - landing, oscillator and converting error, damping
         - 45 / 21 steps, 0.186 / 0.100 %, 0.080 / 0.200 %, 0.0129 / 0.0031: fail at 125 C (damping)
+
+Input path in the model's fit
+   The first fit of the loop model left a residue of 0.14 of the peak between the model's and the
+   transistors' response from the source to v1 (model bench, tt). The magnitudes agreed within
+   0.7%, but the transistors lagged by 7.95 degrees at every point of the sweep: the model's input
+   path has no capacitance, while the drawn input resistors, gates and wiring do. That lag
+   changes only the signal's phase, not the loop. The residue is now taken after one complex
+   factor (least squares), which is printed as ``input_gain_db`` and ``input_phase_deg``
+   (-0.05 to -0.14 dB and -7.0 to -9.8 degrees over the corners and crossings), and the residue
+   reads 1e-4 to 2e-4 (model bench, every corner).
+
+A tone locked to the clock at fs/4
+   With the centre placement exactly at fs/4 the model read 33.6 dB at tt (phase 0, 48% duty),
+   and 34 to 148 dB over phases, duties and loss conductances (scratch runs of the mapped tt loop).
+   Such a tone holds only four distinct input samples; each of the two interleaved halves of the
+   band-pass loop then acts as a first-order loop with a constant input, and falls into a fixed
+   pattern whose tones land in the band (two at +-29.8 kHz, 37 dB under the tone, in the 33.6 dB
+   case). Thermal noise at the simulated level, or five times more, does not break the pattern.
+   One, three, five or 63 bins away (122 Hz a bin) the same loop reads 46.8 to 49.8 dB at every
+   phase and duty, and a change of 1e-4 in the capacitance moves single runs by up to 2.2 dB
+   (scratch runs). The placements of the SNDR
+   rows are now all on odd bins (the centre one a bin above fs/4), and the locked tone is
+   measured on its own (``sndr_coherent_db``, lowest of 16 runs), which no row holds and which is
+   listed in ``signoff/pending``.
+
+Flip-flop capture in the DAC delay run
+   The model bench's run of the timing cell alone, with steps up to 0.2 ns, had the p-side
+   second flip-flop miss its data at ff_hot: both DAC sides then sat at the same level and the
+   bench stopped on 155 zero crossings. With steps of 0.02 ns the same deck captured it
+   (scratch run); the deck now steps at up to 0.05 ns, and the run reads 0.38 / 0.37 ns at ff_hot.
+   The tone bench, which runs the same cells with steps up to 4 ns, records dout alone, so it was
+   not checked for such a miss.
+
+Thermal noise when hot
+   The model bench's .noise, referred to the input through the simulated input path, gives
+   194 nV/rtHz at tt and 178 at ss_cold, but 215 at ff_hot and 248 at the slow hot crossing,
+   against the plan's budget of 200 nV/rtHz (resistors at 125 C). At 248 nV/rtHz the in-band
+   noise is 62 uV rms, 74 dB under the -6 dBFS tone at 1.62 V, so it moves the SNDR by under
+   0.01 dB. It is listed in ``signoff/pending``.

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work and once more after the first cut (the
-last five rows), each time by reviewers who had no part in it and who were given only the
-specification, the plan and, the last time, the measured first cut. They worked concrete cases by
-reading and arithmetic. Every finding below was taken into the design, or is listed as open in
-``signoff/pending``. The last column names the test or run that covers it, or says that it is not
-built yet.
+The architecture was reviewed twice before design work, once more after the first cut (the five
+rows before the last five), and once more before the loop model was built (the last five rows),
+each time by reviewers who had no part in it and who were given only the specification, the plan
+and, the last two times, the measured design. They worked concrete cases by reading and
+arithmetic, the last time with a small ideal loop in numpy. Every finding below was taken into
+the design, or is listed as open in ``signoff/pending``. The last column names the test or run
+that covers it, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +56,10 @@ built yet.
    * - A 48% clock duty gives a loop delay of 1.48 Ts, where the exact coefficients hold a modulus
        margin of only 0.47 to 0.49.
      - minor
-     - Common scale of 0.9 or less; the model is to report the worse of 48% and 52% duty.
-     - Not built yet (model).
+     - The model runs both duty limits and reports the worse. The common scale of 0.9 belongs to
+       the coefficients' re-optimisation, which is not done yet.
+     - Model bench (``model``): every SNDR and margin figure is the worse of 48% and 52% duty.
+       The margin row is open in ``signoff/pending``.
    * - A dead oscillator counts 0 and an out-of-range corner ends on code 0, both without an error.
      - minor
      - cal_err is raised when a window counts under 512, or when the final code is 0 or 126 with
@@ -66,13 +69,15 @@ built yet.
    * - The SNDR margin is thin: with 0.6% resonance error and Q = -100 the ideal loop's worst tone
        placement gives about 46 dB.
      - minor
-     - Resonance held near 0.5%, \|Q\| of 100 or more, model SNDR taken as the lowest of four tone
-       placements.
-     - Not built yet (model).
+     - Resonance held near 0.5%, \|Q\| of 100 or more, model SNDR taken as the lowest of nine tone
+       placements (see the finding on input phase below).
+     - Rows ``sndr`` at every corner, ``sndr_slow_hot`` and ``sndr_fast_cold`` (model bench).
    * - The 100 nV/rtHz noise line cannot hold once Rdac is sized for integrator swing.
      - minor
      - Budget restated as 200 nV/rtHz.
-     - Not built yet: .noise of the resonator at every corner feeding the model.
+     - Model bench: .noise of the modulator's summing node at every corner, referred to the input
+       through the simulated input path, printed as ``noise_nv_rthz`` and fed to the loop. Over the
+       budget when hot (listed in ``signoff/pending``).
    * - Arithmetic slips: current items, w0 R C0, and an ambiguous full scale.
      - minor
      - Corrected; full scale is defined by a bitstream fs/4 I/Q amplitude of 1.
@@ -97,9 +102,11 @@ built yet.
    * - The modulus margin at unity quantizer gain in the design's own units restates the declared
        scale, not the circuit.
      - serious
-     - The margin is to be taken at the effective quantizer gain of the model's own -6 dBFS run,
-       with a and b re-optimised and three attempts recorded.
-     - Not built yet (model).
+     - The margin is taken at the effective quantizer gain of the model's own -6 dBFS run, with
+       the loop filter mapped from the circuit; the unity-gain figure at T3 = 0.5 is printed for
+       information. The re-optimisation of a and b with its three attempts is not done yet.
+     - Model bench (``modulus_margin``, ``k_eff``, ``unity_margin_t3_half``);
+       ``tests/test_margin.py``. The row is open in ``signoff/pending``.
    * - The first cut's amplifiers spread 72 to 148 MHz, so one Rz leaves the resonator gaining
        (Q of -88) at some corners, which costs about 3 dB at some tone placements.
      - serious
@@ -125,3 +132,40 @@ built yet.
      - minor
      - Both coefficients are in the crossings; the recalibration step is for the datasheet.
      - Crossing runs in the design notes; the drift run is not built yet (model).
+   * - The loop's response to one bit is G = z^-2/(1 + z^-2), so NTF = 1/(1 - k G). Written as
+       1/(1 + k G), the same loop has NTF poles at \|z\| = 1.49 and reads a false margin of 1.61,
+       so the 0.5 row would pass on an unstable loop.
+     - serious
+     - The NTF is built from the same one-bit response that the loop simulation uses (the exact
+       discretisation of the mapped filter), and the margin is 0 when any NTF pole lies on or
+       outside the unit circle.
+     - ``tests/test_margin.py`` (G given as a state space: 0.500 at k = 1, 0.390 at k = 1.22, 0
+       for the sign-flipped G, a doubled G moves the figure); model bench.
+   * - The SNDR moves with the input phase alone, by up to 4 dB when the resonator gains slightly,
+       so a fixed phase would decide the row at ss_cold.
+     - serious
+     - Nine placements from band edge to band edge, each at four input phases, both duty limits
+       and both signs of the comparator offset (144 runs); ``sndr_db`` is the lowest and the
+       spread is printed. A tone locked to the clock at exactly fs/4 is measured on its own
+       (design notes).
+     - Rows ``sndr``, ``sndr_slow_hot`` and ``sndr_fast_cold`` (model bench).
+   * - A loop filter from the design's R and C sits about 7% off in frequency on the drawn core,
+       and its damping differs from the extracted core's by up to 0.007; printing the differences
+       would not stop a model that has drifted from the circuit.
+     - serious
+     - One capacitance scale and a loss conductance are fitted to the converting resonance and
+       damping at the searched code; the fit's residue and the model's one-bit pulse against the
+       transistors' at 2 to 6 Ts are held by rows.
+     - Rows ``model_fit`` and ``model_pulse`` at every corner (model bench).
+   * - signoff starts runs in the order of the rows, and the tone bench, the longest, started
+       8.5 minutes into CI behind shorter benches.
+     - minor
+     - The locked rows list the longest benches first; no limit changed.
+     - Clean-clone CI time in the design notes.
+   * - Thermal noise lies 77 dB or more under the signal, so a slip of 2 in the noise chain moves
+       the SNDR by 0.02 dB and the SNDR cannot reveal it.
+     - minor
+     - The in-band input-referred noise is printed as its own figure; a zero-order-hold sequence
+       has sinc^2 = 0.81 of its density at fs/4.
+     - ``tests/test_noise.py`` (known answers, a simulated held sequence, a factor of 2 fails);
+       ``noise_nv_rthz`` from the model bench.

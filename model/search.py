@@ -1,6 +1,7 @@
 import numpy as np
 
-FS = 8e6
+from .circuit import FS
+
 WINDOW = 2048
 CODES = 127
 TOP = 126
