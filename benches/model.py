@@ -27,6 +27,8 @@ def main():
     print(f'simulated here: DAC delay from the falling clock edge {measured.dac_delay[0] * 1e9:.3f} ns rising, '
           f'{measured.dac_delay[1] * 1e9:.3f} ns falling; direct DAC {measured.direct_delay[0] * 1e9:.3f} / '
           f'{measured.direct_delay[1] * 1e9:.3f} ns')
+    print(f'simulated here: pulse at 2 Ts {measured.pulse_first[0] * 1e3:.2f} / {measured.pulse_first[1] * 1e3:.2f} mV '
+          f'for a one / a zero, DAC skew {fitted.dac_skew * 100:.3f} %')
     print(f'simulated here: input-referred noise {measured.noise_rms * 1e9:.1f} nV/rtHz over the band (.noise)')
     print(f'fitted: capacitance {fitted.c1 / start.c1:.4f} times the drawn banks, loss conductance '
           f'{fitted.g_loss * 1e9:.3f} nS across each integrating capacitor')

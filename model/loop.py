@@ -161,6 +161,7 @@ def simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jit
     turn = omega * PERIOD
 
     rng = np.random.default_rng(seed)
+    skew = parameters.dac_skew
     state = -steady.real
     old = np.zeros(columns)
     new = np.zeros(columns)
@@ -180,7 +181,7 @@ def simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jit
         change = old - new
         falling = np.maximum(change, 0)
         rising = np.minimum(change, 0)
-        state = phi @ state + held * new + early_fall * falling + early_rise * rising
+        state = phi @ state + held * (new + skew) + early_fall * falling + early_rise * rising
         if jitter_rms:
             step = rng.normal(0, jitter_rms, columns)
             state += (shift_fall * falling + shift_rise * rising) * step

@@ -27,10 +27,12 @@ class Parameters:
     """Element values of the differential half-circuit, per side, in SI units.
 
     c1 and c2 are the integrating capacitances (F), g_loss a conductance across each of them (S,
-    negative for a gaining resonator), a0_1, ugf_1, a0_2 and ugf_2 each amplifier's DC gain and unity-gain frequency
-    (Hz), r_input the source and Rin in series, r_f the crossed feedback resistor, r_2 the second
-    integrator's input, c_sum the summing node's capacitance to ground, and delay_rise and
-    delay_fall the DAC's delay after the falling clock edge for each direction of the bit (s)."""
+    negative for a gaining resonator), a0_1, ugf_1, a0_2 and ugf_2 each
+    amplifier's DC gain and unity-gain frequency (Hz), r_input the source and Rin in series, r_f the crossed feedback resistor, r_2 the second
+    integrator's input, c_sum the summing node's capacitance to ground, delay_rise and
+    delay_fall the DAC's delay after the falling clock edge for each direction of the bit (s), and
+    dac_skew the DACs' levels' common shift, in units of vdd: a one drives vdd (1 + dac_skew) and
+    a zero -vdd (1 - dac_skew)."""
     c1: float
     c2: float
     vdd: float = 1.8
@@ -50,6 +52,7 @@ class Parameters:
     c_sum: float = circuit.C_SUM
     delay_rise: float = DELAY
     delay_fall: float = DELAY
+    dac_skew: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -232,7 +235,7 @@ def _first_order_hold(a, b, step):
 def pulse_response(parameters, time, start, rise, width, polarity):
     """Sum (V) at each time for one pulse on both DACs, as pulse.sp drives it.
 
-    Both DAC levels ramp from 0 to polarity * vdd over rise from start, and ramp back over rise
+    Both DAC levels ramp from 0 to polarity * vdd (1 + polarity * dac_skew) over rise from start, and ramp back over rise
     from start + width. The input is piecewise linear, so each interval between the requested
     times and the ramps' corners is integrated exactly (first-order hold). Time is taken from the
     sampling instant, and the filter rests at zero before the earlier of time[0] and start."""
@@ -247,7 +250,7 @@ def pulse_response(parameters, time, start, rise, width, polarity):
     dac = b[:, 1] + b[:, 2]
 
     corners = np.array([start, start + rise, start + width, start + width + rise])
-    levels = np.array([0, 1, 1, 0]) * polarity * parameters.vdd
+    levels = np.array([0, 1, 1, 0]) * polarity * parameters.vdd * (1 + polarity * parameters.dac_skew)
     knots = np.union1d(time, corners)
     inputs = np.interp(knots, corners, levels)
 

@@ -22,12 +22,15 @@ PULSE_SAMPLES = np.arange(2, 7)
 
 
 def parameters(measured, rng, code, vdd):
-    """Loop parameters at this corner: the design's elements, the amplifiers and DAC delays as
-    simulated, then one capacitance scale and a loss conductance fitted to the converting resonance."""
+    """Loop parameters at this corner: the design's elements, the amplifiers, the DAC delays and
+    the two polarities' pulses as simulated, then one capacitance scale and a loss conductance
+    fitted to the converting resonance."""
     rise, fall = measured.dac_delay
+    positive, negative = measured.pulse_first
     start = loopfilter.design(rng, code, vdd=vdd, a0_1=measured.amplifier_gain[0],
                               ugf_1=measured.amplifier_unity[0], a0_2=measured.amplifier_gain[1],
-                              ugf_2=measured.amplifier_unity[1], delay_rise=rise, delay_fall=fall)
+                              ugf_2=measured.amplifier_unity[1], delay_rise=rise, delay_fall=fall,
+                              dac_skew=(positive + negative) / (positive - negative))
     return loopfilter.fit(start, measured.resonance_frequency, measured.resonance, measured.damping)
 
 

@@ -191,6 +191,15 @@ def test_half_scale_tone_comes_out_at_half_scale(parameters):
         assert abs(20 * np.log10(amplitude / 0.5)) < 1
 
 
+@pytest.mark.parametrize('offset', [100.0, -100.0])
+def test_dac_skew_scales_each_level_its_own_way(offset):
+    # bits held at one level by the offset: the settled sum follows that level's own size
+    arguments = (2048, np.full(1, CENTRE), 0.0, np.zeros(1), np.full(1, 0.5), np.full(1, offset), 0.0, 0.0, 1, 0)
+    plain = loop.simulate(tuned(), *arguments)[1][-1, 0]
+    skewed = loop.simulate(replace(tuned(), dac_skew=0.01), *arguments)[1][-1, 0]
+    assert skewed / plain == pytest.approx(1 + 0.01 * np.sign(offset), rel=1e-3)
+
+
 def test_offset_moves_the_decision_with_its_sign():
     bits, _ = loop.simulate(tuned(), 64, np.full(2, CENTRE), 0.0, np.zeros(2), np.full(2, 0.5),
                             np.array([100.0, -100.0]), 0.0, 0.0, 1, 0)

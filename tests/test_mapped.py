@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import circuit, loopfilter, mapped, spectrum
+from model.resonance import damping
 
 PERIOD = circuit.PERIOD
 START, EDGE = 1.5 * PERIOD + 1e-9, 0.2e-9
@@ -66,3 +67,27 @@ def test_figures_of_a_short_ideal_run():
     assert 0 < found['modulus_margin'] < 0.5
     assert found['margin_duty'] in mapped.DUTIES
     assert found['unity_margin'] == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.parametrize('skew', [0.01, -0.01])
+def test_parameters_recover_a_known_loop(skew):
+    truth = replace(loopfilter.design(1, 17), c1=loopfilter.design(1, 17).c1 * 1.07,
+                    c2=loopfilter.design(1, 17).c2 * 1.07, g_loss=-2e-8, dac_skew=skew,
+                    delay_rise=0.6e-9, delay_fall=0.5e-9)
+    centre = loopfilter.pole(truth, 2e6)[0]
+    grid = np.linspace(centre - 8e3, centre + 8e3, 161)
+    response = loopfilter.frequency_response(truth, grid, 'v1')
+    resonance, inverse_q = damping(grid, response.real, response.imag)
+    measured = transistor_pulses(truth)
+    measured.pulse_first = [np.interp(2 * PERIOD, measured.pulse_time, wave) for wave in measured.pulse]
+    measured.resonance_frequency, measured.resonance, measured.damping = grid, resonance, inverse_q
+    measured.amplifier_gain = (truth.a0_1, truth.a0_2)
+    measured.amplifier_unity = (truth.ugf_1, truth.ugf_2)
+    measured.dac_delay = (truth.delay_rise, truth.delay_fall)
+
+    fitted = mapped.parameters(measured, 1, 17, truth.vdd)
+    assert fitted.dac_skew == pytest.approx(skew, rel=1e-3)
+    assert fitted.c1 == pytest.approx(truth.c1, rel=1e-5)
+    assert fitted.g_loss == pytest.approx(truth.g_loss, rel=1e-3)
+    assert mapped.pulse_error(fitted, measured) < 1e-4
+    assert loopfilter.residue(fitted, grid, response) < 1e-4
