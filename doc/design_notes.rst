@@ -295,6 +295,12 @@ Run time on the drawn core
    8.5 to 9.3 minutes in, behind the amplifier, comparator and calibration benches that signoff
    schedules first.
 
+   With the locked rows listed longest bench first and the loop model added, the clean-clone
+   ``.ci/run`` of 146bf4c took 22.1 minutes on 8 cores (make check 1323 s). The tone benches,
+   now with the model's own mapping runs, and the model bench at the three corners started at
+   once; the model ended 4 minutes in, the tone benches 15.7 minutes in, and the model's two
+   crossing runs, which signoff starts after the locked rows, 17 minutes in.
+
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
    input, gave a ratio v1/vg1 that flattened near 1 dB from 100 to 400 MHz and rose above

@@ -28,15 +28,16 @@ capacitor ranges (rng), so that the banks reach both a high-RC die at 125 C and 
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit 1b9a38a: its `signoff run
+Figures from the clean-clone run of `.ci/run` on commit 146bf4c: its `signoff run
 signoff/nitro_notch.toml` (extracted: the drawn core, capacitance only, extracted by `make extract`
 with its parallel fingers joined, among the other blocks' schematics with transistors, junction
 areas and their estimated wire loads) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low), and its `signoff run
-signoff/resonator.toml` (the drawn core alone, signoff's own extraction) for the last row. The
-amp_swing rows run at 1.62 V and -40 C at each process corner. The limits are the specification's,
-locked in `signoff/nitro_notch.limits.toml` and `signoff/resonator.limits.toml`; the rows from
-pulse down are the project's own checks from the design review (doc/design_review.rst).
+signoff/resonator.toml` (the drawn core alone, signoff's own extraction) for the last row of the
+first table. The amp_swing rows run at 1.62 V and -40 C at each process corner. The limits are the
+specification's, locked in `signoff/nitro_notch.limits.toml` and `signoff/resonator.limits.toml`;
+the rows from pulse down, and the model's fit, pulse and crossing rows, are the project's own
+checks from the design review (doc/design_review.rst).
 
 | Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -50,8 +51,8 @@ pulse down are the project's own checks from the design review (doc/design_revie
 | comparator offset sigma, 30 samples (mV) | comp_offset | schematic | <= 5 (stretch) | 2.69 | | |
 | oscillator error from fs/4 at the searched code (%) | osc_trim | extracted | <= 0.6 | 0.031 | 0.263 | 0.093 |
 | searched range and code | osc_trim, tone | extracted | | 1, 17 | 0, 40 | 1, 89 |
-| tone gain, 2 MHz at -6 dBFS, 256 cycles (dB) | tone | extracted | +-1.5 | -0.213 | -0.577 | -0.248 |
-| supply current while converting (mA) | tone | extracted | <= 3 at tt | 1.106 | 0.736 | 1.814 |
+| tone gain, 2 MHz at -6 dBFS, 256 cycles (dB) | tone | extracted | +-1.5 | -0.213 | -0.274 | -0.248 |
+| supply current while converting (mA) | tone | extracted | <= 3 at tt | 1.106 | 0.736 | 1.813 |
 | bias settling after supply ramps, worst (us) | bias_start | schematic | <= 20 | 0.41 | 0.66 | 0.33 |
 | oscillator start from a supply ramp (us) | osc_start | extracted | <= 100 | 1.98 | 2.56 | 1.49 |
 | pulse at 2 Ts (mV), then 3 to 6 Ts over 2 Ts, 10 mismatch samples | pulse | extracted | >= 20; 0, -1, 0, +1 (+-0.25) | 477 to 479; 0.025 to 0.032, -1.005 to -0.999, -0.033 to -0.018, 0.978 to 0.991 | | |
@@ -67,12 +68,46 @@ pulse down are the project's own checks from the design review (doc/design_revie
 The comparator and the bias cell are not drawn, so their rows are schematic. The drawn core
 (doc/layout.png, 984 x 511 um) passes DRC in both decks and LVS (365 devices, 34 ports), and the
 planted layout fault (tests/faults/ota1_inputs_swapped.patch) is caught by LVS. The tone figure is
-not repeatable to the last tenths of a dB: a whole `signoff run` of the same design in the working
-tree before this commit read -0.248 dB at ss_cold, where this run reads -0.577 dB; Magic wrote that
-build's extracted capacitors in another order, a few of them differing in their last digit, and the
-two builds' netlists differ in nothing else. The supply current at ss_cold and ff_hot is printed by
+not repeatable to the last tenths of a dB between builds of the same core: at ss_cold this run
+reads -0.274 dB, the CI run of 1b9a38a -0.577 dB and a run in its working tree -0.248 dB. Between
+those last two builds Magic wrote the extracted capacitors in another order, a few of them
+differing in their last digit, and the netlists differed in nothing else. The supply current at ss_cold and ff_hot is printed by
 the tone bench but held only at tt, where the specification sets it. The pulse bench holds the
 range and code that the search picks at tt, and osc_inject runs at tt.
+
+The loop model (model/) is built by the model bench at each corner from its own transistor runs on
+the extracted core: the calibration search, the converting resonance and damping at the searched
+code, each amplifier's gain and unity-gain frequency in place, the summing node's response to one
+DAC pulse of each polarity, the DAC's delay from the falling clock edge, the input path and .noise.
+A continuous-time model of the two integrators with one-pole amplifiers, Rz, the summing node and
+the direct DAC is fitted to the resonance (one capacitance scale, one loss conductance), then run as
+an exact discrete-time 1-bit loop (matrix exponential over each period, split at the DAC's edge)
+with 50 ps of clock jitter, the noise from .noise, a comparator offset of +-10 mV, 48% and 52% duty,
+nine tone placements over the band and four input phases: 144 runs of 2^16 samples at -6 dBFS.
+The slow hot and fast cold columns are the ss_cold and ff_hot runs at 125 C and -40 C.
+
+| Figure | Bench | Source | Limit | tt | ss_cold | ff_hot | slow hot | fast cold |
+|---|---|---|---|---|---|---|---|---|
+| SNDR, lowest of 144 runs (dB) | model | model | >= 44 | 44.68 | 45.89 | 44.84 | 44.56 | 44.65 |
+| SNDR, spread over the 144 runs (dB) | model | model | | 9.43 | 7.53 | 9.35 | 6.97 | 8.86 |
+| SNDR of a tone locked to the clock at fs/4, lowest of 16 runs (dB) | model | model | | 47.57 | 38.48 | 48.65 | 38.41 | 39.76 |
+| modulus margin at the effective quantizer gain, worse duty | model | model | >= 0.5 | 0.343 | 0.354 | 0.348 | 0.347 | 0.354 |
+| effective quantizer gain (1/V) | model | model | | 2.693 | 2.940 | 2.447 | 2.975 | 2.437 |
+| modulus margin at unity gain with T3 = 0.5, for information | model | model | | 0.500 | 0.500 | 0.504 | 0.500 | 0.506 |
+| input-referred noise over the band (nV/rtHz) | model | extracted (.noise) | budget 200 | 194.1 | 178.2 | 215.4 | 248.2 | 156.9 |
+| fit residue, source to v1 over +-8 kHz | model | model against extracted | <= 0.01 | 0.0002 | 0.0001 | 0.0002 | 0.0001 | 0.0001 |
+| pulse difference at 2 to 6 Ts over the sample at 2 Ts | model | model against extracted | <= 0.05 | 0.0245 | 0.0226 | 0.0161 | 0.0191 | 0.0144 |
+| fitted capacitance over the drawn banks; loss conductance (nS) | model | model | | 1.073; -20.4 | 1.418; -0.5 | 0.819; -161.6 | 1.547; -12.2 | 0.752; -230.8 |
+| DAC delay from the falling clock edge, rising / falling bit (ns) | model | schematic | | 0.513 / 0.504 | 0.815 / 0.795 | 0.379 / 0.369 | 0.713 / 0.702 | 0.390 / 0.381 |
+| model against transistors, 256-cycle tone amplitude (dB) | tone | model against extracted | +-1 at tt | -0.082 | 0.274 | -0.046 | | |
+
+The lowest SNDR falls at different placements and phases at each corner (band edges at ff_hot and
+the fast cold crossing, -23 kHz at tt, +15 kHz at ss_cold, a bin above fs/4 at the slow hot
+crossing), always at the
+48% duty limit. A tone locked to the clock at exactly fs/4 holds a fixed pattern with tones in the
+band, so it is printed on its own and no row holds it (doc/design_notes.rst). The margin row and
+the stretch SNDR row (48 dB) are not met; the coefficients' re-optimisation for margin is not done
+yet.
 
 ![The drawn resonator core: amplifiers left and right, the common-centroid banks in the middle, resistors and oscnet below](doc/layout.png)
 
@@ -82,12 +117,12 @@ Two commands do everything from a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, draws and extracts the core, runs the calibration search and then the whole modulator on transistors at tt with a 2 MHz, -6 dBFS tone, and prints the tone's gain, the supply current, the range and the searched code; it fails when the bench prints no figures or misses one of its rows (the model_agreement row reads 'not measured' until the loop model is built) |
+| `make` | netlists every schematic, draws and extracts the core, runs the calibration search and then the whole modulator on transistors at tt with a 2 MHz, -6 dBFS tone, and prints the tone's gain, the supply current, the range and the searched code, then maps the loop model from the bench's own runs and prints the model's gain on the same stimulus against the transistors'; it fails when the bench prints no figures or misses one of its rows |
 | `make check` | the tests: pytest on the model and measurement code, then `signoff run` of signoff/resonator.toml (the drawn core) and of signoff/nitro_notch.toml (the modulator) |
 
 `bash .ci/run` installs what the project uses and calls `make check`.
 
-The project needs xschem, ngspice, Magic, netgen, KLayout, Python 3 with numpy and pytest, the
+The project needs xschem, ngspice, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest, the
 sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff runs every
 bench at the corners of the specification and judges each figure against its limit; for the drawn
 core it also runs DRC in KLayout's and Magic's decks, LVS and the extraction. Only `SIGNOFF PASS`,
@@ -101,8 +136,8 @@ ends `SIGNOFF OPEN`.
 | cells/ | xschem leaf cells: ota, capbank, oscnet, dac, summer, comparator, timing, bias |
 | spice/ | hand-written levels: resonator (with its resistor chains) and modulator (with the wire-load estimates of the nets outside the drawn core) |
 | layout/ | Magic Tcl: ota.tcl, banks.tcl (both banks in one common-centroid array), resnet.tcl (resistors, input gates, oscnet), and resonator.tcl, which places and wires them; extract.tcl and merge.py give the extracted core with parallel fingers joined (`make extract`) |
-| benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone) |
-| model/ | the calibration search and its simulation and measurement code |
+| benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone, model) |
+| model/ | the calibration search; the loop model: element values (circuit), the transistor runs it is mapped from (mapping), the continuous-time loop filter and its fit (loopfilter), the exact discrete-time 1-bit loop (loop), SNDR (spectrum), modulus margin (margin), thermal noise (noise), and the loop at one corner (mapped); the simulation and measurement code |
 | signoff/ | both configurations, the locked limits copies, the list of open items |
 | doc/ | design review table, design notes, layout.png (written by doc/plot_layout.py) |
 | tests/ | pytest for the model and measurement code; tests/faults/ holds the planted faults |
@@ -114,10 +149,15 @@ Every analog block is transistors, and the resonator core is drawn: its own conf
 ends SIGNOFF PASS, and every bench of the modulator simulates the drawn core, extracted. Every
 locked transistor row holds at the three corners, the calibration search lands with margin at every
 locked corner and at both extreme crossings of the specification's ranges, and the converting
-resonator is lossy with a Q of 80 or more, or gaining only beyond -300, at each of them. Open, and
-listed in `signoff/pending` with figures: three cases found at crossings that no row holds (the
-second amplifier's gain at ff, 1.62 V, 125 C; the landing of a slow die with RC low at -40 C; the
-damping at tt and 125 C), osc_inject's shift read over its former 14 us window (0.0501% against
-0.05%; 0.0046% over the 46 us it now runs), the loop model, the calibration logic with its bench
-and flow, and the planted faults that go with those parts. doc/design_notes.rst records each
-failure with its cause, and the runs at the crossings.
+resonator is lossy with a Q of 80 or more, or gaining only beyond -300, at each of them. The loop
+model, mapped at every corner from transistor runs on the extracted core, meets the 44 dB SNDR row
+at the three corners and at both extreme crossings (44.56 dB at the lowest, the slow hot crossing),
+and agrees with the transistors' tone within 0.08 dB at tt. Open, and listed in `signoff/pending`
+with figures: the modulus margin (0.343 to 0.354 against 0.5, before the coefficients are
+re-optimised), a tone locked to the clock at fs/4 (38.4 dB at the lowest), the thermal noise over
+the plan's budget when hot, three cases found at crossings that no row holds (the second
+amplifier's gain at ff, 1.62 V, 125 C; the landing of a slow die with RC low at -40 C; the damping
+at tt and 125 C), osc_inject's shift read over its former 14 us window (0.0501% against 0.05%;
+0.0046% over the 46 us it now runs), the drift run and the recalibration rule, the calibration
+logic with its bench and flow, and the planted faults that go with those parts.
+doc/design_notes.rst records each failure with its cause, and the runs at the crossings.
