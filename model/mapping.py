@@ -158,14 +158,6 @@ def source_lines(corner):
     return f'vsrcp sigp 0 dc {half}', f'vsrcn sign 0 dc {half}'
 
 
-def with_dac(body, corner, lines):
-    """converter_body with its static DAC sources replaced by lines."""
-    static = f'vdp dp 0 {corner.vdd}\nvdn dn 0 0\n'
-    if body.count(static) != 1:
-        raise spice.SimulationError('converter body holds no static DAC sources to replace')
-    return body.replace(static, '\n'.join(lines) + '\n')
-
-
 def resonator(corner, rng, code, folder):
     centre = resonance.Law(corner, folder / 'resonance')(rng, code)
     centre, inverse_q = resonance.fine(corner, rng, code, centre, folder / 'damping')
@@ -225,7 +217,7 @@ def pulse(corner, rng, code, folder, polarity):
     """v(sumn) - v(sump) after one DAC pulse of polarity, less its value at the sampling instant,
     on a 1 ns grid from that instant (V)."""
     lines = (pulse_source('vdp', 'dp', corner, polarity > 0), pulse_source('vdn', 'dn', corner, polarity < 0))
-    body = with_dac(resonance.converter_body(corner, rng, code, sources=source_lines(corner)), corner, lines)
+    body = resonance.converter_body(corner, rng, code, sources=source_lines(corner), dac=lines)
     name = 'pulse_plus' if polarity > 0 else 'pulse_minus'
     control = (f'save v(sump) v(sumn)\n'
                f'tran 1n {SETTLE + PULSE_SPAN + 10e-9} 0 2n\n'

@@ -22,12 +22,14 @@ def bit_sources(corner, rng, code):
     return '\n'.join(f'v{net} {net} 0 {level}' for net, level in bit_levels(rng, code, corner.vdd).items())
 
 
-def converter_body(corner, rng, code, osc_en=0.0, sources=None):
+def converter_body(corner, rng, code, osc_en=0.0, sources=None, dac=None):
     """The resonator as it converts: bias, input through the 1k source, static DAC and summer.
 
-    sources drive the nets sigp and sign; by default a differential AC stimulus about vdd/2."""
+    sources drive the nets sigp and sign; by default a differential AC stimulus about vdd/2. dac
+    drives dp and dn, both DACs' inputs; by default a static one."""
     half = corner.vdd / 2
     sources = sources or (f'vsrcp sigp 0 dc {half} ac 0.5', f'vsrcn sign 0 dc {half} ac 0.5 180')
+    dac = dac or (f'vdp dp 0 {corner.vdd}', 'vdn dn 0 0')
     return f"""
 vdda vdda 0 {corner.vdd}
 {sources[0]}
@@ -39,8 +41,8 @@ vosc osc_en 0 {osc_en}
 xbias ib1 ib2 ib3 vcm vdda 0 bias
 xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en rng
 + b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
-vdp dp 0 {corner.vdd}
-vdn dn 0 0
+{dac[0]}
+{dac[1]}
 xdac dp dn vg1p vg1n vdda 0 dac
 xsum v1p v1n dp dn sump sumn vdda 0 summer
 xload sumn sump clkc cmpp cmpn vdda 0 comparator

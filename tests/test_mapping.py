@@ -200,12 +200,10 @@ def test_pulse_source_as_pulse_deck(tmp_path):
 
 def test_dac_sources_are_replaced(tmp_path):
     here = corner(tmp_path)
-    body = resonance.converter_body(here, 1, 17)
-    changed = mapping.with_dac(body, here, ('vdp dp 0 pwl(0 0)', 'vdn dn 0 pwl(0 0)'))
+    assert 'vdp dp 0 1.8\nvdn dn 0 0\n' in resonance.converter_body(here, 1, 17)
+    changed = resonance.converter_body(here, 1, 17, dac=('vdp dp 0 pwl(0 0)', 'vdn dn 0 pwl(0 0)'))
     assert 'vdp dp 0 pwl(0 0)\nvdn dn 0 pwl(0 0)\n' in changed
     assert 'vdp dp 0 1.8' not in changed
-    with pytest.raises(spice.SimulationError):
-        mapping.with_dac(changed, here, ('vdp dp 0 0', 'vdn dn 0 0'))
 
 
 # noise over the band
