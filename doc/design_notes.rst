@@ -299,7 +299,9 @@ Run time on the drawn core
    ``.ci/run`` of 146bf4c took 22.1 minutes on 8 cores (make check 1323 s). The tone benches,
    now with the model's own mapping runs, and the model bench at the three corners started at
    once; the model ended 4 minutes in, the tone benches 15.7 minutes in, and the model's two
-   crossing runs, which signoff starts after the locked rows, 17 minutes in.
+   crossing runs, which signoff starts after the locked rows, 17 minutes in. The clean-clone run
+   of 542a561 took 33.3 minutes (make check 1994 s) with a ``make`` of another clone running
+   beside it on the same cores.
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
