@@ -496,7 +496,8 @@ Input path in the model's fit
    changes only the signal's phase, not the loop. The residue is now taken after one complex
    factor (least squares), which is printed as ``input_gain_db`` and ``input_phase_deg``
    (-0.05 to -0.14 dB and -7.0 to -9.8 degrees over the corners and crossings), and the residue
-   reads 1e-4 to 2e-4 (model bench, every corner).
+   reads 1e-4 to 2e-4 (model bench, every corner). Because the residue no longer sees a wrong
+   gain in the input path, the factor's gain is held by its own row (``model_input``, +-0.5 dB).
 
 A tone locked to the clock at fs/4
    With the centre placement exactly at fs/4 the model read 33.6 dB at tt (phase 0, 48% duty),

@@ -156,7 +156,7 @@ that covers it, or says that it is not built yet.
      - One capacitance scale and a loss conductance are fitted to the converting resonance and
        damping at the searched code; the fit's residue and the model's one-bit pulse against the
        transistors' at 2 to 6 Ts are held by rows.
-     - Rows ``model_fit`` and ``model_pulse`` at every corner (model bench).
+     - Rows ``model_fit``, ``model_input`` and ``model_pulse`` at every corner (model bench).
    * - signoff starts runs in the order of the rows, and the tone bench, the longest, started
        8.5 minutes into CI behind shorter benches.
      - minor

@@ -119,6 +119,7 @@ def test_input_scale_reads_gain_and_phase():
     factor = 0.8 * np.exp(-1j * np.radians(8))
     assert loopfilter.input_scale(p, grid, factor * response) == pytest.approx(factor, rel=1e-9)
     assert loopfilter.input_scale(p, grid, response / factor) == pytest.approx(1 / factor, rel=1e-9)
+    assert 20 * np.log10(abs(loopfilter.input_scale(p, grid, 2 * response))) == pytest.approx(6.02, abs=0.01)
 
 
 def test_residue_rejects_garbled_measurement():

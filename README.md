@@ -36,7 +36,7 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low), and its `sig
 signoff/resonator.toml` (the drawn core alone, signoff's own extraction) for the last row of the
 first table. The amp_swing rows run at 1.62 V and -40 C at each process corner. The limits are the
 specification's, locked in `signoff/nitro_notch.limits.toml` and `signoff/resonator.limits.toml`;
-the rows from pulse down, and the model's fit, pulse and crossing rows, are the project's own
+the rows from pulse down, and the model's fit, input, pulse and crossing rows, are the project's own
 checks from the design review (doc/design_review.rst).
 
 | Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
@@ -99,6 +99,7 @@ The slow hot and fast cold columns are the ss_cold and ff_hot runs at 125 C and 
 | modulus margin at unity gain with T3 = 0.5, for information | model | model | | 0.500 | 0.500 | 0.504 | 0.500 | 0.506 |
 | input-referred noise over the band (nV/rtHz) | model | extracted (.noise) | budget 200 | 194.1 | 178.2 | 215.4 | 248.2 | 156.9 |
 | fit residue, source to v1 over +-8 kHz | model | model against extracted | <= 0.01 | 0.0002 | 0.0001 | 0.0002 | 0.0001 | 0.0001 |
+| model over transistors, source to v1, least-squares gain (dB) | model | model against extracted | +-0.5 | -0.060 | -0.054 | -0.060 | -0.139 | -0.048 |
 | pulse difference at 2 to 6 Ts over the sample at 2 Ts | model | model against extracted | <= 0.05 | 0.0245 | 0.0226 | 0.0161 | 0.0191 | 0.0144 |
 | fitted capacitance over the drawn banks; loss conductance (nS) | model | model | | 1.073; -20.4 | 1.418; -0.5 | 0.819; -161.6 | 1.547; -12.2 | 0.752; -230.8 |
 | DAC delay from the falling clock edge, rising / falling bit (ns) | model | schematic | | 0.513 / 0.504 | 0.815 / 0.795 | 0.379 / 0.369 | 0.713 / 0.702 | 0.390 / 0.381 |
