@@ -301,7 +301,7 @@ Run time on the drawn core
    once; the model ended 4 minutes in, the tone benches 15.7 minutes in, and the model's two
    crossing runs, which signoff starts after the locked rows, 17 minutes in. The clean-clone run
    of 542a561 took 33.3 minutes (make check 1994 s) with a ``make`` of another clone running
-   beside it on the same cores.
+   beside it on the same cores, and that of d7846f0 22.2 minutes alone (make check 1330 s).
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's

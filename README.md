@@ -69,12 +69,14 @@ The comparator and the bias cell are not drawn, so their rows are schematic. The
 (doc/layout.png, 984 x 511 um) passes DRC in both decks and LVS (365 devices, 34 ports), and the
 planted layout fault (tests/faults/ota1_inputs_swapped.patch) is caught by LVS. The tone figure is
 not repeatable to the last tenths of a dB between builds of the same core: at ss_cold this run
-reads -0.274 dB, the clean-clone run of 542a561 (the same circuits and benches) -0.577 dB, the CI
+reads -0.274 dB, the clean-clone runs of 542a561 and d7846f0 (the same circuits) -0.577 and
+-0.550 dB, the CI
 run of 1b9a38a -0.577 dB and a run in its working tree -0.248 dB. Between those last two builds
 Magic wrote the extracted capacitors in another order, a few of them differing in their last
 digit, and the netlists differed in nothing else. The model's SNDR moves with the build too: the
-run of 542a561 read 46.10 dB at ss_cold against 45.89 dB here, and the same at every other
-corner and crossing. The supply current at ss_cold and ff_hot is printed by
+runs of 542a561 and d7846f0 read 46.10 and 45.71 dB at ss_cold against 45.89 dB here, and the
+same at every other corner and crossing. The run of d7846f0 read the model_input row, added after
+this run, at the figures of the table. The supply current at ss_cold and ff_hot is printed by
 the tone bench but held only at tt, where the specification sets it. The pulse bench holds the
 range and code that the search picks at tt, and osc_inject runs at tt.
 
