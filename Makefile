@@ -7,7 +7,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := ota banks resnet
 
-.PHONY: all netlist layout extract test signoff check tone clean
+.PHONY: all netlist layout extract test signoff check tone optimise clean
 
 all: tone
 
@@ -54,6 +54,15 @@ tone: netlist extract
 	signoff sim $(CONFIG) tone --corner tt | tee build/tone.log
 	@grep -q '^tone tt: gain_db=' build/tone.log || { echo "tone: the bench printed no figures"; exit 1; }
 	@! grep '^row .*, missed' build/tone.log
+
+# the summing node's weights re-optimised for the modulus margin on the loops that the model bench
+# maps at the three corners and the two extreme crossings (about 15 minutes on 8 cores)
+optimise: netlist extract
+	@mkdir -p build
+	signoff sim $(CONFIG) model --out build/optimise > build/optimise.log 2>&1 || { cat build/optimise.log; exit 1; }
+	@test $$(ls build/optimise/spec/model/*/loop.json | wc -l) -eq 5 || { echo "optimise: a model run left no loop"; exit 1; }
+	OMP_NUM_THREADS=1 $(PYTHON) -m model.coefficients build/optimise/spec/model/*/loop.json > build/weights.log
+	cat build/weights.log
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

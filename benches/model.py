@@ -1,4 +1,6 @@
+import json
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +18,11 @@ def main():
     figures = mapped.figures(fitted, measured.noise_rms)
     start = loopfilter.design(rng, code, vdd=corner.vdd)
     scale = loopfilter.input_scale(fitted, measured.resonance_frequency, measured.resonance_response)
+
+    # the mapped loop, read by the coefficient search
+    (corner.folder / 'loop.json').write_text(json.dumps(
+        {'corner': corner.name, 'range': rng, 'code': code, 'noise_rms': measured.noise_rms,
+         'parameters': asdict(fitted)}, indent=1))
 
     # where each parameter came from
     print(f'simulated here: search range {rng} code {code}, pulling {found["pulling"] * 100:.3f} %')

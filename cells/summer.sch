@@ -13,7 +13,7 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=sumn}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=vssa}
 T {one 6.25 kohm unit for ra and rd, so rd/ra tracks} -600 -200 0 0 0.2 0.2 {}
-T {ra 8 units, rd 51 units, ratio 6.375} -600 -180 0 0 0.2 0.2 {}
+T {ra 8 units, rd 57 units (ratio 7.125): modulus margin with the sndr held, design notes} -600 -180 0 0 0.2 0.2 {}
 T {width 0.69 for a t3 step settled in 25 ns at ss_cold} -600 -160 0 0 0.2 0.2 {}
 T {direct dac drivers near 0.14% of rd} -600 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=M11 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -41,15 +41,15 @@ C {sky130_fd_pr/res_high_po.sym} -200 0 0 0 {name=RA1[1:8] W=0.69 L=12.15 model=
 C {lab_pin.sym} -200 -30 0 0 {name=l9 lab=v1p,ra_p[1:7]}
 C {lab_pin.sym} -200 30 0 0 {name=l10 lab=ra_p[1:7],sump}
 C {lab_pin.sym} -220 0 0 0 {name=l11 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RD1[1:51] W=0.69 L=12.15 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=drive_p,rd_p[1:50]}
-C {lab_pin.sym} 0 30 0 0 {name=l13 lab=rd_p[1:50],sump}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RD1[1:57] W=0.69 L=12.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=drive_p,rd_p[1:56]}
+C {lab_pin.sym} 0 30 0 0 {name=l13 lab=rd_p[1:56],sump}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RA2[1:8] W=0.69 L=12.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=v1n,ra_n[1:7]}
 C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=ra_n[1:7],sumn}
 C {lab_pin.sym} 980 0 0 0 {name=l17 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD2[1:51] W=0.69 L=12.15 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l18 lab=drive_n,rd_n[1:50]}
-C {lab_pin.sym} 1200 30 0 0 {name=l19 lab=rd_n[1:50],sumn}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD2[1:57] W=0.69 L=12.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l18 lab=drive_n,rd_n[1:56]}
+C {lab_pin.sym} 1200 30 0 0 {name=l19 lab=rd_n[1:56],sumn}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=vssa}

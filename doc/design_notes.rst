@@ -527,3 +527,138 @@ Thermal noise when hot
    against the plan's budget of 200 nV/rtHz (resistors at 125 C). At 248 nV/rtHz the in-band
    noise is 62 uV rms, 74 dB under the -6 dBFS tone at 1.62 V, so it moves the SNDR by under
    0.01 dB. It is listed in ``signoff/pending``.
+
+Summing-node weights for the modulus margin
+   At the exact coefficients (Rd of 51 units against Ra's 8) the modulus margin at the effective
+   quantizer gain read 0.343 to 0.354 against the row's 0.5 (model bench on the extracted core,
+   the CI run of 146bf4c). The bits do not change when a, b and T3 are scaled together, so two
+   ratios are free: alpha, the a path's weight over T3's against the exact coefficients', and
+   beta, an Rb path from amplifier 2 in units of Ra's conductance. Three attempts were made to
+   reach 0.5, each keeping the SNDR:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Loop and run
+        - Best margin
+        - SNDR there (dB)
+        - Result
+      * - 1, grid of 11 x 13 points, alpha 0.6 to 1.6, beta -0.6 to 0.6
+        - design elements, resonance on fs/4, damping 0.008, no noise or offset, 32 runs of
+          2^15 samples a point (scratch run)
+        - 0.394 at alpha 1.4, beta 0 (exact 0.338)
+        - 46.3 (exact 45.6)
+        - the margin peaks near beta = 0
+      * - 2, ``make optimise``: grid of 11 x 7 points, then 40 simplex steps on the criterion of
+          the thesis (eq. 5.14) with its resolution term made a bound, each run's lowest SNDR
+          within 1 dB of the exact coefficients'
+        - the loops mapped by the model bench at the three corners and both extreme crossings,
+          144 runs of 2^14 samples a point (``model/coefficients.py`` on the mapping of Rd of 57
+          units)
+        - 0.403 to 0.413 at alpha 1.299, beta -0.033
+        - 43.2 at the lowest (exact 42.1 at 2^14 samples)
+        - at 2^16 samples a like point (alpha 1.248, beta -0.016, Ra moved, on the mapping of
+          the exact design) reads 0.396 to 0.409, but the fast cold crossing falls to 43.84 dB,
+          under the 44 dB row: not taken
+      * - 3, whole Rd units, no Rb path, at 2^16 samples (``make optimise``, its second step)
+        - the same loops, 144 runs a point; taken where the lowest SNDR keeps 0.5 dB over the
+          row, because a change of 1e-5 in the capacitance moves it by up to about 1 dB
+        - 0.361 to 0.374 at Rd of 57 units (alpha 1.118)
+        - 44.69 at the lowest (exact 44.69); 58 units read 44.34, 59 units 44.04
+        - taken: Rd is 57 units
+
+   On transistors with Rd of 57 units (model bench on the extracted core, a scratch signoff sim of
+   this design) the margin reads 0.361 at tt, 0.374 at ss_cold, 0.367 at ff_hot, 0.366 at the
+   slow hot and 0.374 at the fast cold crossing, and the lowest SNDR 46.41, 44.69, 45.67, 45.20
+   and 45.28 dB. The pulse bench's fourth sample reads -1.056 to -1.062 of the second (tt, 10
+   mismatch samples), as the weights predict (-1/(0.5 + 0.5 x 51/57) = -1.056).
+
+   Why 0.5 stays out of reach: a grid with no bound on the SNDR, alpha 0.6 to 4 and beta -0.8 to
+   0.8 on the mapped tt loop (171 points, 2^13 samples, scratch run), peaks at 0.393. The noise
+   transfer 1/(1 - k G) peaks at dc, where it equals 1/(1 - k G(1)), so the margin there is
+   1 - k G(1): 0.343 at the exact weights means k G(1) = 0.657 (tt), and the row needs 0.5. The
+   weights set G, but a 1-bit quantizer has no gain of its own: its effective gain is the
+   least-squares ratio of the bits to the sum, which the loop settles 25 to 33% above the gain at
+   which the margin would read 0.5 at every weight tried (2.70 against 2.05 1/V at the exact
+   weights, 2.89 against 2.26 at 57 units, 3.06 against 2.46 at 64 units; tt, scratch runs).
+   The notch at fs/4 is fixed by the resonator, and the mean of ln |NTF| over the circle stays
+   zero (Bode's integral; -0.0002 in those runs), so lowering the peak at dc spreads the noise
+   elsewhere, and past alpha of about 1.3 it fills the band: the lowest SNDR falls. The row stays
+   unmet, listed in ``signoff/pending`` with its best figure.
+
+Recalibration step from the worst landing
+   The drift bench calibrates at the corner, then takes the dies whose RC lies 1.5% either side
+   of this one (151 factors) through the same search on the corner's own AC law, and starts from
+   the most negative and the most positive converting error among them. It keeps the searched
+   code, takes the fine AC at steps of 2 C both ways with the temperature set by ``option temp``
+   in .control (one res_high_po at tt read 40.206 kohm at 27 C, 41.343 kohm at 77 C and 39.314
+   kohm at -23 C that way, as tc1 and tc2 together give; scratch run), and places the mapped loop
+   at fs/4 x (1 + start) x the resonance's ratio, with the damping of that step, starting from
+   the error that the step's drift carries further from fs/4. First runs (drift bench, extracted
+   core, Rd of 57 units; scratch signoff sim):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - worst starts (%)
+        - drift near calibration (%/C)
+        - SNDR at zero step, warm / cool start (dB)
+        - first step under 44 dB, warm / cool (C)
+      * - tt
+        - -0.538 / +0.407
+        - -0.0475
+        - 45.32 / 45.61
+        - +10 / -12
+      * - ss_cold
+        - -0.431 / +0.328
+        - -0.0309
+        - 44.69 / 43.90
+        - +4 / 0
+      * - ff_hot
+        - -0.299 / +0.166
+        - -0.0714
+        - 46.03 / 45.47
+        - +8 / -6
+
+   A die that lands at the worst high error at ss_cold is under the SNDR row before any drift,
+   so no step can be promised yet, and the ``recal_step`` row is a stretch row. The SNDR does
+   not fall steadily with the step (tt, cool: 44.64 dB at -6 C, 45.02 dB at -8 C), because the
+   lowest of 144 runs moves by up to about 1 dB with small changes of the loop, so the first
+   failing step can move by a grid step or two between builds. The worst starts exceed the
+   design review's 0.45% because the drawn banks' steps are uneven (next note).
+
+Uneven bank steps on the drawn core
+   The AC resonance law of the extracted core at tt moves -0.42% a step in range 1 where one
+   bank gains a unit, but -0.96% and -1.02% at codes 18 to 20, where bank 1 and then bank 2 go
+   from 9 to 10 (bit 1 on, bit 0 off), and +0.18% and +0.23% at codes 22 to 24 (bit 2 on, bits
+   0 and 1 off). In range 0, code 63 to 64 (bank 2 from 31 to 32) moves it +0.66%, the wrong
+   way. The schematic core steps evenly, -0.41 to -0.44% in range 1 and -0.49 to -0.52% in range
+   0 (the same AC runs on both netlists, scratch). Read from the steps, bit 1 weighs about 3.3
+   units instead of 2. In the extracted netlist each of bit 1's two plate nets (found through
+   the switches whose gate is b1_1) carries 17.0 fF to an output-side net (z1p or z1n), against
+   5 to 6 fF for bits 0 and 2, and up to 14.6 fF to other bits' plates. A plate-to-output
+   capacitance of its own half adds to the bit while it is on (one unit is 15.9 fF), and a
+   capacitance between two bits' plates acts only while one of them is on, so the steps are
+   uneven. Every corner's own landing meets its rows, but the search lands dies between them up
+   to -0.54% / +0.41% off at tt (drift bench). Not mended yet: the plate routes in
+   ``layout/banks.tcl`` are to be balanced against the extraction, and the search's worst error
+   of finding 1 checked on the extracted law. Listed in ``signoff/pending``.
+
+Common mode after a kick
+   The return ratio at each amplifier's cmo/cmi break starts near -180 deg at low frequency on
+   the drawn core, so the phase margin that amp_cmfb reads at the 0 dB crossing does not show
+   the two amplifiers' common-mode ring through R2 and Rf to be stable. cm_kick steps 1 uA into
+   each of the four virtual-ground nodes at once (about 40 mV across R2), and reads the common
+   mode of v1 and v2. At tt, ss_cold, ff_hot and ff at 1.62 V and 125 C (and ss_cold at 125 C)
+   each settles in 0.9 to 1.5 us, close to one time constant of about 0.3 us, and never crosses
+   back over its final value: the ratio of the second peak to the first reads 3e-5 to 3e-4, the
+   residue of the approach, where the row allows 0.5. The differential outputs move 0.6 to 0.9
+   mV against 28 to 46 mV of common mode (cm_kick, extracted core, scratch signoff sim).
+
+Planted DAC fault
+   ``tests/faults/dac_segments_short.patch`` draws each Rdac segment at 33.75 instead of 45
+   kohm, so the feedback DAC outweighs T3 by a third. The model's pulse against the
+   transistors' then differs by 0.28 to 0.32 of the sample at 2 Ts at the three corners, where
+   ``model_pulse`` allows 0.05 (signoff's fault run on this design).

@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed twice before design work, once more after the first cut (the five
-rows before the last five), and once more before the loop model was built (the last five rows),
+rows before the last five), and once more before the loop model was built (the last seven rows),
 each time by reviewers who had no part in it and who were given only the specification, the plan
 and, the last two times, the measured design. They worked concrete cases by reading and
 arithmetic, the last time with a small ideal loop in numpy. Every finding below was taken into
@@ -51,13 +51,14 @@ that covers it, or says that it is not built yet.
        27 C passes 0.6% near 35 C.
      - serious (product)
      - The datasheet is to give the temperature step after which calibration is started again.
-     - Not built yet: the model run that calibrates at one temperature and reports the SNDR after
-       a step is part of the model (listed in ``signoff/pending``).
+     - Drift bench (``recal_step_c``, row ``recal_step``, a stretch row while a die landing at
+       the worst error at ss_cold is under 44 dB before any drift; listed in ``signoff/pending``).
+       Design notes, recalibration step from the worst landing.
    * - A 48% clock duty gives a loop delay of 1.48 Ts, where the exact coefficients hold a modulus
        margin of only 0.47 to 0.49.
      - minor
-     - The model runs both duty limits and reports the worse. The common scale of 0.9 belongs to
-       the coefficients' re-optimisation, which is not done yet.
+     - The model runs both duty limits and reports the worse. A common scale changes no bit of a
+       1-bit loop; the coefficients' re-optimisation moved T3 to 51/57 of its exact value.
      - Model bench (``model``): every SNDR and margin figure is the worse of 48% and 52% duty.
        The margin row is open in ``signoff/pending``.
    * - A dead oscillator counts 0 and an out-of-range corner ends on code 0, both without an error.
@@ -104,9 +105,12 @@ that covers it, or says that it is not built yet.
      - serious
      - The margin is taken at the effective quantizer gain of the model's own -6 dBFS run, with
        the loop filter mapped from the circuit; the unity-gain figure at T3 = 0.5 is printed for
-       information. The re-optimisation of a and b with its three attempts is not done yet.
+       information. a and b were re-optimised for it (``make optimise``, three recorded attempts):
+       Rd went from 51 to 57 units and b stays 0, for 0.36 to 0.37; no weights read above 0.41,
+       and none above 0.39 keeps the 44 dB row (design notes, summing-node weights).
      - Model bench (``modulus_margin``, ``k_eff``, ``unity_margin_t3_half``);
-       ``tests/test_margin.py``. The row is open in ``signoff/pending``.
+       ``tests/test_margin.py``, ``tests/test_coefficients.py``. The row stays unmet, open in
+       ``signoff/pending`` with its best figure.
    * - The first cut's amplifiers spread 72 to 148 MHz, so one Rz leaves the resonator gaining
        (Q of -88) at some corners, which costs about 3 dB at some tone placements.
      - serious
@@ -131,7 +135,8 @@ that covers it, or says that it is not built yet.
    * - The drift and the RC spread used the resistor's first-order coefficient only.
      - minor
      - Both coefficients are in the crossings; the recalibration step is for the datasheet.
-     - Crossing runs in the design notes; the drift run is not built yet (model).
+     - Crossing runs in the design notes; the drift bench sets the temperature in the
+       simulation, so both coefficients act (one resistor checked against tc1 and tc2).
    * - The loop's response to one bit is G = z^-2/(1 + z^-2), so NTF = 1/(1 - k G). Written as
        1/(1 + k G), the same loop has NTF poles at \|z\| = 1.49 and reads a false margin of 1.61,
        so the 0.5 row would pass on an unstable loop.
@@ -157,6 +162,25 @@ that covers it, or says that it is not built yet.
        damping at the searched code; the fit's residue and the model's one-bit pulse against the
        transistors' at 2 to 6 Ts are held by rows.
      - Rows ``model_fit``, ``model_input`` and ``model_pulse`` at every corner (model bench).
+   * - A drift run measured from the corner's own landing (0.058% at tt) gives about 14 C to the
+       44 dB edge, but a die landing at the search's worst error and drifting the adverse way gets
+       about 9 C, and one like the slow hot crossing about 5 C: the datasheet's step would be 1.5
+       to 3 times too large.
+     - serious (product)
+     - The drift run starts from the search's worst converting error over dies 1.5% either side
+       of the corner's, in the direction that the step's drift makes worse, steps 2 C at a time
+       both ways, and reports the first step under 44 dB; the datasheet takes the smallest over
+       the corners.
+     - Drift bench at every corner (``recal_step_c``: 10 C at tt, 6 C at ff_hot, 0 C at ss_cold,
+       where the worst landing is under 44 dB before any drift; listed in ``signoff/pending``).
+   * - With the real tail source, the return ratio at an amplifier's cmo/cmi break starts near
+       -180 deg at low frequency, because the two amplifiers' common modes close a ring through
+       R2 and Rf, so the phase margin read at the 0 dB crossing does not show stability alone.
+     - serious
+     - A common-mode current step into the four virtual-ground nodes of the resonator in place,
+       with the common mode of v1 and v2 read in time.
+     - cm_kick at every corner and at ff, 1.62 V, 125 C (rows ``cm_ring`` and
+       ``cm_ring_fast_low_hot``: second peak over the first at most 0.5; 3e-4 at the most).
    * - signoff starts runs in the order of the rows, and the tone bench, the longest, started
        8.5 minutes into CI behind shorter benches.
      - minor

@@ -29,7 +29,9 @@ class Parameters:
     c1 and c2 are the integrating capacitances (F), g_loss a conductance across each of them (S,
     negative for a gaining resonator), a0_1, ugf_1, a0_2 and ugf_2 each
     amplifier's DC gain and unity-gain frequency (Hz), r_input the source and Rin in series, r_f the crossed feedback resistor, r_2 the second
-    integrator's input, c_sum the summing node's capacitance to ground, delay_rise and
+    integrator's input, g_b the conductance of the Rb path from amplifier 2 to the summing node
+    (S, signed: positive from v2p to sump as Ra runs from v1p, negative for the crossed path, zero
+    for none), c_sum the summing node's capacitance to ground, delay_rise and
     delay_fall the DAC's delay after the falling clock edge for each direction of the bit (s), and
     dac_skew the DACs' levels' common shift, in units of vdd: a one drives vdd (1 + dac_skew) and
     a zero -vdd (1 - dac_skew)."""
@@ -49,6 +51,7 @@ class Parameters:
     r_q: float = circuit.R_Q
     r_a: float = circuit.R_A
     r_d: float = circuit.R_D
+    g_b: float = 0.0
     c_sum: float = circuit.C_SUM
     delay_rise: float = DELAY
     delay_fall: float = DELAY
@@ -101,7 +104,7 @@ def state_space(parameters):
     ground2 = u2 - v2 + p.r_z * branch2
 
     # summing node, sensed as sumn minus sump
-    node = ((-v1 - total) / p.r_a + (direct - total) / p.r_d) / p.c_sum
+    node = ((-v1 - total) / p.r_a + (direct - total) / p.r_d - p.g_b * v2 - abs(p.g_b) * total) / p.c_sum
 
     rows = np.array([(branch1 - p.g_loss * u1) / p.c1,
                      pole1 * (p.a0_1 * ground1 - v1),

@@ -68,6 +68,8 @@ def figures(fitted, density, samples=SAMPLES, settle=SETTLE, placements=None):
     """SNDR over every column, and the modulus margin at the effective gain of the same run.
 
     The tone locked to the clock at exactly fs/4 runs beside them as its own figure."""
+    if placements is None:
+        placements = spectrum.placements(samples=samples)
     frequency, phase, duty, offset, labels = columns(placements)
     locked = columns([spectrum.COHERENT])
     count = len(labels)

@@ -112,11 +112,17 @@ class Law:
         return self.found[rng, code]
 
 
-def fine(corner, rng, code, centre, folder=None):
-    """Resonance and signed damping at one range and code, from a fine sweep about centre."""
+def fine(corner, rng, code, centre, folder=None, temperature=None):
+    """Resonance and signed damping at one range and code, from a fine sweep about centre.
+
+    temperature (C), when given, replaces the header's .temp for this run."""
     folder = folder or corner.folder / 'damping'
     control = (f'ac lin {FINE_POINTS} {centre - FINE_SPAN} {centre + FINE_SPAN}\n'
                f'wrdata fine.txt v(v1p,v1n)')
+    if temperature is not None:
+        # set in .control, where it holds from the next analysis on: one res_high_po at tt read
+        # 40.206 kohm at 27 C and 41.343 kohm at 77 C this way, as tc1 and tc2 together give
+        control = f'option temp={temperature:.6g}\n' + control
     deck = spice.deck('nitro-notch resonator damping at the searched code', corner,
                       converter_body(corner, rng, code), control)
     spice.run(deck, folder, 'fine')

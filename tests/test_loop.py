@@ -66,10 +66,23 @@ def test_split_period_rejects_an_edge_outside_the_period():
         loop.edges(loopfilter.design(1, 17), [0.5, 1.0])
 
 
+EXACT_RD = circuit.R_D_EXACT
+
+
 def test_ideal_loop_reads_one_zero_minus_one_zero_one():
-    response = one_bit(ideal())
+    response = one_bit(ideal(r_d=EXACT_RD))
     assert response[2] > 0
     assert loop.one_bit_error(response) < 0.02
+
+
+def test_design_weights_scale_the_direct_term_alone():
+    exact = one_bit(ideal(r_d=EXACT_RD))
+    design = one_bit(ideal())
+    t3 = EXACT_RD / circuit.R_D
+    ratios = design[2:7] / design[2]
+    expected = np.array([0.5 + 0.5 * t3, 0, -1, 0, 1]) / (0.5 + 0.5 * t3)
+    assert np.allclose(ratios, expected, rtol=0, atol=0.02)
+    assert loop.one_bit_error(exact) < loop.one_bit_error(design)
 
 
 def test_one_bit_check_catches_swapped_dac_and_doubled_rdac():
