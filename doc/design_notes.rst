@@ -303,6 +303,13 @@ Run time on the drawn core
    of 542a561 took 33.3 minutes (make check 1994 s) with a ``make`` of another clone running
    beside it on the same cores, and that of d7846f0 22.2 minutes alone (make check 1330 s).
 
+   With the drift and cm_kick benches and the planted DAC fault, the clean-clone ``.ci/run`` of
+   d3ecd2a took 28.1 minutes (make check 1685 s): the tone benches ended 17 minutes in, the
+   model's crossing runs 20 minutes in and the drift runs, started after every other row, 23.3
+   minutes in; the two modulator faults then took 176 s, the DAC fault's three model runs side by
+   side. The drift row now comes first among the project's own rows, so that its runs start
+   before the shorter checks.
+
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
    input, gave a ratio v1/vg1 that flattened near 1 dB from 100 to 400 MHz and rose above
@@ -571,7 +578,8 @@ Summing-node weights for the modulus margin
    On transistors with Rd of 57 units (model bench on the extracted core, a scratch signoff sim of
    this design) the margin reads 0.361 at tt, 0.374 at ss_cold, 0.367 at ff_hot, 0.366 at the
    slow hot and 0.374 at the fast cold crossing, and the lowest SNDR 46.41, 44.69, 45.67, 45.20
-   and 45.28 dB. The pulse bench's fourth sample reads -1.056 to -1.062 of the second (tt, 10
+   and 45.28 dB; the clean-clone CI run of d3ecd2a reads the same except 0.373 and 44.94 dB at
+   ss_cold. The pulse bench's fourth sample reads -1.056 to -1.062 of the second (tt, 10
    mismatch samples), as the weights predict (-1/(0.5 + 0.5 x 51/57) = -1.056).
 
    Why 0.5 stays out of reach: a grid with no bound on the SNDR, alpha 0.6 to 4 and beta -0.8 to
@@ -595,8 +603,10 @@ Recalibration step from the worst landing
    in .control (one res_high_po at tt read 40.206 kohm at 27 C, 41.343 kohm at 77 C and 39.314
    kohm at -23 C that way, as tc1 and tc2 together give; scratch run), and places the mapped loop
    at fs/4 x (1 + start) x the resonance's ratio, with the damping of that step, starting from
-   the error that the step's drift carries further from fs/4. First runs (drift bench, extracted
-   core, Rd of 57 units; scratch signoff sim):
+   the error that the step's drift carries further from fs/4. Runs of the drift bench on the
+   extracted core with Rd of 57 units, in the clean-clone CI run of d3ecd2a (first figure of each
+   pair of SNDR, and the failing steps) and in a scratch signoff sim of the same design in the
+   working tree (in brackets where it differs):
 
    .. list-table::
       :header-rows: 1
@@ -614,16 +624,17 @@ Recalibration step from the worst landing
       * - ss_cold
         - -0.431 / +0.328
         - -0.0309
-        - 44.69 / 43.90
-        - +4 / 0
+        - 44.29 / 44.48 (44.69 / 43.90)
+        - +2 / -10 (+4 / 0)
       * - ff_hot
         - -0.299 / +0.166
         - -0.0714
         - 46.03 / 45.47
         - +8 / -6
 
-   A die that lands at the worst high error at ss_cold is under the SNDR row before any drift,
-   so no step can be promised yet, and the ``recal_step`` row is a stretch row. The SNDR does
+   ``recal_step_c`` reads 10, 2 and 6 C in the CI run, but 0 C at ss_cold in the scratch build,
+   where a die that lands at the worst high error is under the SNDR row before any drift. No step
+   can be promised yet, and the ``recal_step`` row is a stretch row. The SNDR does
    not fall steadily with the step (tt, cool: 44.64 dB at -6 C, 45.02 dB at -8 C), because the
    lowest of 144 runs moves by up to about 1 dB with small changes of the loop, so the first
    failing step can move by a grid step or two between builds. The worst starts exceed the
@@ -641,10 +652,14 @@ Uneven bank steps on the drawn core
    5 to 6 fF for bits 0 and 2, and up to 14.6 fF to other bits' plates. A plate-to-output
    capacitance of its own half adds to the bit while it is on (one unit is 15.9 fF), and a
    capacitance between two bits' plates acts only while one of them is on, so the steps are
-   uneven. Every corner's own landing meets its rows, but the search lands dies between them up
-   to -0.54% / +0.41% off at tt (drift bench). Not mended yet: the plate routes in
-   ``layout/banks.tcl`` are to be balanced against the extraction, and the search's worst error
-   of finding 1 checked on the extracted law. Listed in ``signoff/pending``.
+   uneven. In ``layout/banks.tcl`` each column's top-plate tracks run in met4 beside the
+   column's bottom-plate line, which is the output side of the same half, so the extra
+   capacitance of a bit follows the length of its tracks rather than its weight; that reading of
+   the script is not yet checked by a changed drawing. Every corner's own landing meets its
+   rows, but the search lands dies between them up to -0.54% / +0.41% off at tt (drift bench).
+   Not mended yet: the plate routes in ``layout/banks.tcl`` are to be balanced against the
+   extraction, and the search's worst error of finding 1 checked on the extracted law. Listed in
+   ``signoff/pending``.
 
 Common mode after a kick
    The return ratio at each amplifier's cmo/cmi break starts near -180 deg at low frequency on
@@ -655,10 +670,12 @@ Common mode after a kick
    each settles in 0.9 to 1.5 us, close to one time constant of about 0.3 us, and never crosses
    back over its final value: the ratio of the second peak to the first reads 3e-5 to 3e-4, the
    residue of the approach, where the row allows 0.5. The differential outputs move 0.6 to 0.9
-   mV against 28 to 46 mV of common mode (cm_kick, extracted core, scratch signoff sim).
+   mV against 28 to 46 mV of common mode (cm_kick, extracted core, scratch signoff sim; the
+   clean-clone CI run of d3ecd2a reads the same ratios and settling times).
 
 Planted DAC fault
    ``tests/faults/dac_segments_short.patch`` draws each Rdac segment at 33.75 instead of 45
    kohm, so the feedback DAC outweighs T3 by a third. The model's pulse against the
    transistors' then differs by 0.28 to 0.32 of the sample at 2 Ts at the three corners, where
-   ``model_pulse`` allows 0.05 (signoff's fault run on this design).
+   ``model_pulse`` allows 0.05 (the fault runs of the clean-clone CI run of d3ecd2a, 176 s for
+   both planted faults of the modulator).
