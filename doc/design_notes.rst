@@ -558,7 +558,8 @@ Summing-node weights for the modulus margin
         - 46.3 (exact 45.6)
         - the margin peaks near beta = 0
       * - 2, ``make optimise``: grid of 11 x 7 points, then 40 simplex steps on the criterion of
-          the thesis (eq. 5.14) with its resolution term made a bound, each run's lowest SNDR
+          "Design of high-order sigma-delta modulators for parallel analog-to-digital
+          converters" (section 5.3, eq. 5.14) with its resolution term made a bound, each run's lowest SNDR
           within 1 dB of the exact coefficients'
         - the loops mapped by the model bench at the three corners and both extreme crossings,
           144 runs of 2^14 samples a point (``model/coefficients.py`` on the mapping of Rd of 57

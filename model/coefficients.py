@@ -1,9 +1,10 @@
-"""Re-optimisation of the summing node's weights for the modulus margin (thesis section 5.3).
+"""Re-optimisation of the summing node's weights for the modulus margin, after "Design of high-order
+sigma-delta modulators for parallel analog-to-digital converters" (thesis), section 5.3.
 
 The bits do not change when a, b and T3 are scaled together, so two ratios are free: alpha, the
 a path's weight over T3's against the exact coefficients' (Rd is alpha times its exact value, Ra
 kept), and beta, an Rb path from amplifier 2 in units of Ra's conductance (signed as loopfilter's
-g_b). The criterion is that of eq. 5.14 with its resolution term made a bound: the smallest
+g_b). The criterion is that of its eq. 5.14 with its resolution term made a bound: the smallest
 modulus margin over the corners, kept only where each corner's lowest SNDR stays within
 ALLOWANCE of the exact coefficients'. The circuit then takes a whole number of Rd units.
 """
@@ -102,7 +103,7 @@ def best(search):
 
 
 def optimise(search, alphas=ALPHAS, betas=BETAS):
-    """A grid, then a simplex from the grid's best point (the thesis grids, then refines)."""
+    """A grid, then a simplex from the grid's best point, as section 5.3 grids, then refines."""
     for alpha in alphas:
         for beta in betas:
             search(alpha, beta)
