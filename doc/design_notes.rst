@@ -307,8 +307,9 @@ Run time on the drawn core
    d3ecd2a took 28.1 minutes (make check 1685 s): the tone benches ended 17 minutes in, the
    model's crossing runs 20 minutes in and the drift runs, started after every other row, 23.3
    minutes in; the two modulator faults then took 176 s, the DAC fault's three model runs side by
-   side. The drift row now comes first among the project's own rows, so that its runs start
-   before the shorter checks.
+   side. With the drift row first among the project's own rows, so that its runs start before
+   the shorter checks, the clean-clone run of f687c26 took 22.1 minutes (make check 1326 s, the
+   modulator's rows 1096 s).
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
@@ -633,9 +634,10 @@ Recalibration step from the worst landing
         - 46.03 / 45.47
         - +8 / -6
 
-   ``recal_step_c`` reads 10, 2 and 6 C in the CI run, but 0 C at ss_cold in the scratch build,
-   where a die that lands at the worst high error is under the SNDR row before any drift. No step
-   can be promised yet, and the ``recal_step`` row is a stretch row. The SNDR does
+   ``recal_step_c`` reads 10, 2 and 6 C in the CI run, 10, 4 and 6 C in the clean-clone CI run
+   of f687c26 (the same circuits, another build), but 0 C at ss_cold in the scratch build, where
+   a die that lands at the worst high error is under the SNDR row before any drift. No step can
+   be promised yet, and the ``recal_step`` row is a stretch row. The SNDR does
    not fall steadily with the step (tt, cool: 44.64 dB at -6 C, 45.02 dB at -8 C), because the
    lowest of 144 runs moves by up to about 1 dB with small changes of the loop, so the first
    failing step can move by a grid step or two between builds. The worst starts exceed the
