@@ -26,7 +26,9 @@ that covers it, or says that it is not built yet.
      - ``tests/test_search.py`` sweeps the RC factor from 0.70 to 1.42 with the range window, on a
        law fitted to the extracted core with 0.15% oscillator pulling (worst 0.39% in oscillator
        mode and 0.35% converting, against the review's 0.45%); row ``resonance`` (osc_trim) at
-       every corner.
+       every corner. On the extracted core's own AC law the drift bench's sweep of dies 1.5%
+       either side lands up to -0.54% / +0.41% off at tt, because the drawn banks' steps are
+       uneven (listed in ``signoff/pending``, bank_steps_drawn).
    * - Finite amplifier bandwidth pulls f0 2.5 to 4.5% low; with the bank centred on 1/(RC) the
        search at ss_cold ends on code 0 with about 1% error.
      - serious
