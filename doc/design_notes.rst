@@ -309,7 +309,12 @@ Run time on the drawn core
    minutes in; the two modulator faults then took 176 s, the DAC fault's three model runs side by
    side. With the drift row first among the project's own rows, so that its runs start before
    the shorter checks, the clean-clone run of f687c26 took 22.1 minutes (make check 1326 s, the
-   modulator's rows 1096 s).
+   modulator's rows 1096 s), but that of 177d187, the same benches and faults, 31.7 minutes (make
+   check 1902 s, the rows 1593 s, the faults 233 s against 177 s), with no other job on the
+   machine: the aim of 30 minutes is not held with margin. The largest repeated cost is the
+   oscillator run that measures the pulling in every search (2.2 minutes of the model bench's 4.9
+   at tt in that run), which the osc_trim, model, drift and tone benches each make at
+   every corner they run.
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's

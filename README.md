@@ -124,7 +124,9 @@ The stretch SNDR row (48 dB) is not met either. The recalibration step at ss_col
 4 C in the clean-clone run of f687c26 (the same circuits, another build) and 0 C in a build in the
 working tree (a die landing at the worst error read 43.90 dB there before any drift), so no step is
 promised yet and the drift row is a stretch row (doc/design_notes.rst, recalibration step from the
-worst landing). The run of f687c26 took 22.1 minutes on 8 cores (make check 1326 s).
+worst landing). The run of f687c26 took 22.1 minutes on 8 cores (make check 1326 s), that of
+177d187, with the same benches, 31.7 minutes (1902 s), so CI's aim of 30 minutes is not held with
+margin (doc/design_notes.rst, run time on the drawn core).
 
 ![The drawn resonator core: amplifiers left and right, the common-centroid banks in the middle, resistors and oscnet below](doc/layout.png)
 
