@@ -15,7 +15,7 @@ C {iopin.sym} -600 -260 0 0 {name=p8 lab=vssa}
 T {one 6.25 kohm unit for ra and rd, so rd/ra tracks} -600 -200 0 0 0.2 0.2 {}
 T {ra 8 units, rd 57 units (ratio 7.125): modulus margin with the sndr held, design notes} -600 -180 0 0 0.2 0.2 {}
 T {width 0.69 for a t3 step settled in 25 ns at ss_cold} -600 -160 0 0 0.2 0.2 {}
-T {direct dac drivers near 0.14% of rd} -600 -140 0 0 0.2 0.2 {}
+T {direct dac drivers near 0.13% of rd} -600 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=M11 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -420 0 0 0 {name=l2 lab=tp}

@@ -575,12 +575,22 @@ Summing-node weights for the modulus margin
         - at 2^16 samples a like point (alpha 1.248, beta -0.016, Ra moved, on the mapping of
           the exact design) reads 0.396 to 0.409, but the fast cold crossing falls to 43.84 dB,
           under the 44 dB row: not taken
-      * - 3, whole Rd units, no Rb path, at 2^16 samples (``make optimise``, its second step)
-        - the same loops, 144 runs a point; taken where the lowest SNDR keeps 0.5 dB over the
-          row, because a change of 1e-5 in the capacitance moves it by up to about 1 dB
+      * - 3, whole Rd units, no Rb path, at 2^16 samples (scratch runs of 51 and 56 to 64
+          units on the first mapping, 51 and 55 to 59 on the second)
+        - the loops mapped from the exact design, then from the 57-unit design, 144 runs a
+          point; taken where the lowest SNDR lay 0.2 dB or more over the exact coefficients'
+          (44.56 dB) on the first mapping
         - 0.361 to 0.374 at Rd of 57 units (alpha 1.118)
-        - 44.69 at the lowest (exact 44.69); 58 units read 44.34, 59 units 44.04
+        - 44.85 on the first mapping, 44.69 on the second (exact 44.56 and 44.69)
         - taken: Rd is 57 units
+
+   The second step of ``make optimise`` then ran on the loops mapped from the 57-unit design
+   (51 to 64 units). With the rule first written, the largest margin whose lowest SNDR keeps
+   0.5 dB over the 44 dB row, it picked 61 units (0.375, 44.74 dB), a count that reads high on
+   its own between 60 and 62 units (44.08 and 44.18 dB). The rule now takes a count only where it
+   and both neighbours keep the 0.5 dB, and picks 56 units (0.358, lowest 44.80 dB). The circuit
+   keeps 57 units: against 56 it has 0.003 more margin and a lowest SNDR 0.11 dB lower, well
+   inside the spread of that figure between builds.
 
    On transistors with Rd of 57 units (model bench on the extracted core, a scratch signoff sim of
    this design) the margin reads 0.361 at tt, 0.374 at ss_cold, 0.367 at ff_hot, 0.366 at the

@@ -25,7 +25,7 @@ R_A = 8 * UNIT
 R_D = 57 * UNIT
 # the exact coefficients (a = 1.111, T3 = 0.5); 57 units keep the SNDR with more modulus margin
 R_D_EXACT = 51 * UNIT
-# comparator input pair (lvt, 12 um2 a side) and 15 fF of wire: about 3.6 ns with Ra || Rd
+# comparator input pair (lvt, 12 um2 a side) and 15 fF of wire: about 3.7 ns with Ra || Rd
 C_SUM = 85e-15
 
 

@@ -28,8 +28,8 @@ PENALTY = 0.05
 REFINE_STEPS = 40
 
 # whole Rd units tried at full length; the lowest of the runs moves by up to about 1 dB with a
-# change of 1e-5 in the capacitance (design notes), so the circuit keeps half the allowance over
-# the SNDR row
+# change of 1e-5 in the capacitance (design notes), so a count is taken only where it and both
+# its neighbours keep half the allowance over the SNDR row, and one count's lucky figure is not
 UNITS = range(51, 65)
 SNDR_ROW = 44.0
 GUARD = 0.5
@@ -115,18 +115,23 @@ def optimise(search, alphas=ALPHAS, betas=BETAS):
 
 def realise(loops, pool, units=UNITS):
     """Each whole Rd unit count with no Rb path at full length: a table of (units, lowest SNDR per
-    run, margin per run), and the count with the largest margin among those whose lowest SNDR
-    over the runs keeps GUARD over the row and lies within ALLOWANCE of the exact coefficients'
-    (None when none does)."""
+    run, margin per run), and the count with the largest margin among those whose lowest SNDR,
+    and that of the counts one unit either side, keeps GUARD over the row and lies within
+    ALLOWANCE of the exact coefficients' (None when none does)."""
+    units = list(units)
     jobs = [(parameters, density, count / (circuit.R_D_EXACT / circuit.UNIT), 0.0, mapped.SAMPLES)
             for count in units for _, parameters, density in loops]
     found = np.array(pool.map(_one, jobs)).reshape(len(units), len(loops), 2)
     table = [(count, found[k, :, 0], found[k, :, 1]) for k, count in enumerate(units)]
-    exact = {count: sndr for count, sndr, _ in table}.get(round(circuit.R_D_EXACT / circuit.UNIT))
+    lowest = {count: sndr.min() for count, sndr, _ in table}
+    exact = lowest.get(round(circuit.R_D_EXACT / circuit.UNIT))
     if exact is None:
         raise ValueError('the exact coefficients are not among the unit counts tried')
-    holding = [row for row in table
-               if row[1].min() >= SNDR_ROW + GUARD and row[1].min() >= exact.min() - ALLOWANCE]
+
+    def keeps(count):
+        return count in lowest and lowest[count] >= SNDR_ROW + GUARD and lowest[count] >= exact - ALLOWANCE
+
+    holding = [row for row in table if all(keeps(row[0] + step) for step in (-1, 0, 1))]
     return table, (max(holding, key=lambda row: row[2].min())[0] if holding else None)
 
 
@@ -153,7 +158,7 @@ def main(paths):
             print(f'  {count} units: ' + ', '.join(f'{n} {s:.2f}/{m:.4f}' for n, s, m in zip(names, sndr, margin))
                   + f' | {sndr.min():.2f} / {margin.min():.4f}')
         if units is None:
-            raise SystemExit(f'no unit count keeps {GUARD} dB over the {SNDR_ROW} dB row')
+            raise SystemExit(f'no unit count keeps {GUARD} dB over the {SNDR_ROW} dB row with its neighbours')
         print(f'taken: Rd of {units} units')
 
 

@@ -78,9 +78,10 @@ def test_best_fails_when_nothing_holds(monkeypatch):
 
 
 @pytest.mark.parametrize('order', [1, -1])
-def test_realise_takes_the_largest_margin_over_the_guarded_row(monkeypatch, order):
-    sndr = {51: 44.7, 55: 45.0, 57: 44.6, 58: 44.4, 60: 43.0}
-    margin = {51: 0.34, 55: 0.35, 57: 0.36, 58: 0.37, 60: 0.39}
+def test_realise_takes_the_largest_margin_whose_neighbours_hold_too(monkeypatch, order):
+    # 61 reads high on its own between two misses, so 58 is taken
+    sndr = {51: 44.7, 55: 44.6, 56: 45.0, 57: 44.8, 58: 44.6, 59: 44.5, 60: 44.1, 61: 44.9, 62: 44.2}
+    margin = {count: 0.30 + 0.01 * (count - 51) for count in sndr}
 
     def figures(parameters, density, alpha, beta, samples):
         count = round(alpha * 51)
@@ -89,13 +90,13 @@ def test_realise_takes_the_largest_margin_over_the_guarded_row(monkeypatch, orde
     monkeypatch.setattr(coefficients, 'figures', figures)
     units = sorted(sndr)[::order]
     table, chosen = coefficients.realise(loops(), Serial(), units)
-    assert chosen == 57
+    assert chosen == 58
     assert [row[0] for row in table] == units
-    assert coefficients.realise(loops(), Serial(), [51, 58, 60])[1] == 51
+    assert coefficients.realise(loops(), Serial(), [51, 55, 56, 57])[1] == 56
     with pytest.raises(ValueError):
-        coefficients.realise(loops(), Serial(), [55, 57])
+        coefficients.realise(loops(), Serial(), [55, 56, 57])
 
 
 def test_realise_finds_nothing_when_every_count_misses(monkeypatch):
     monkeypatch.setattr(coefficients, 'figures', lambda *job: (44.2, 0.4))
-    assert coefficients.realise(loops(), Serial(), [51, 57])[1] is None
+    assert coefficients.realise(loops(), Serial(), [51, 52, 53])[1] is None

@@ -141,7 +141,9 @@ Two commands do everything from a fresh clone:
 
 `bash .ci/run` installs what the project uses and calls `make check`. `make optimise` reruns the
 search of the summing node's weights on the loops that the model bench maps at every corner (about
-15 minutes on 8 cores); its result is the Rd of `cells/summer.sch`.
+15 minutes on 8 cores). On the loops of this design it picks 56 units for Rd where
+`cells/summer.sch` holds 57, a difference inside the SNDR's spread between builds
+(doc/design_notes.rst, summing-node weights).
 
 The project needs xschem, ngspice, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest, the
 sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff runs every
