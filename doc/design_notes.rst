@@ -658,6 +658,42 @@ Recalibration step from the worst landing
    failing step can move by a grid step or two between builds. The worst starts exceed the
    design review's 0.45% because the drawn banks' steps are uneven (next note).
 
+   Three attempts were made to find a step that every corner holds in every build. The lowest
+   SNDR was read on the mapped loops of the last clean build (the model bench's ``loop.json`` of
+   the clean fault run, Rd of 57 units) with the resonance placed at -0.6% to +0.6% of fs/4 in
+   steps of 0.1%, at the damping of the corner's own landing unless stated (scratch runs, 144
+   runs of 2^16 samples a point):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Lowest SNDR within +-0.3% (dB)
+        - Lowest over +-0.6% (dB)
+        - Result
+      * - 1, as built: tt (damping 0.0093), ss_cold (-0.0016), ff_hot (0.0103)
+        - 46.07, 43.31 (at +0.2%), 44.60
+        - 45.17, 43.31, 43.45
+        - at ss_cold a die 0.2% off fs/4 is under the SNDR row before any drift, so ss_cold's
+          step is 0 C wherever the search lands a die there
+      * - 2, the exact weights again (Rd of 51 units) at ss_cold
+        - 44.02 (at -0.3%)
+        - 43.61
+        - no better: the weights that lift tt lower ss_cold, and the reverse
+      * - 3, a lossy resonator at ss_cold, as an Rz that tracks the amplifiers' speed would give
+          (the plan's remedy): damping raised by 0.003, 0.006 and 0.009
+        - 45.10, 43.88 (at +0.1%), 45.59
+        - 44.56, 43.77, 43.67
+        - no steady gain: the lowest of 144 runs moves by about 1 dB with 0.1% of resonance at
+          every damping tried
+
+   The one-resonator loop sits 0 to 3 dB over the 44 dB row wherever the search can land a die,
+   and its lowest figure over placements, phases, duties and offset signs is not smooth in the
+   resonance, so no temperature step can be promised at ss_cold. The ``recal_step`` row stays a
+   stretch row, and ``drift`` stays in ``signoff/pending`` as out of reach with these figures.
+   The uneven bank steps (next note) widen the landing at tt, but narrowing every landing to
+   +-0.2% would not lift ss_cold over 44 dB (attempt 1).
+
 Uneven bank steps on the drawn core
    The AC resonance law of the extracted core at tt moves -0.42% a step in range 1 where one
    bank gains a unit, but -0.96% and -1.02% at codes 18 to 20, where bank 1 and then bank 2 go

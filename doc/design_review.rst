@@ -53,9 +53,9 @@ that covers it, or says that it is not built yet.
        27 C passes 0.6% near 35 C.
      - serious (product)
      - The datasheet is to give the temperature step after which calibration is started again.
-     - Drift bench (``recal_step_c``, row ``recal_step``, a stretch row while the step at
-       ss_cold reads 0 to 4 C between builds; listed in ``signoff/pending``). Design notes,
-       recalibration step from the worst landing.
+     - Drift bench (``recal_step_c``, row ``recal_step``, a stretch row because the step at
+       ss_cold reads 0 to 4 C between builds and is out of reach after three recorded attempts;
+       listed in ``signoff/pending``). Design notes, recalibration step from the worst landing.
    * - A 48% clock duty gives a loop delay of 1.48 Ts, where the exact coefficients hold a modulus
        margin of only 0.47 to 0.49.
      - minor
@@ -176,7 +176,9 @@ that covers it, or says that it is not built yet.
      - Drift bench at every corner (``recal_step_c``: 10 C at tt, 2 C at ss_cold, 6 C at ff_hot
        in the CI run of d3ecd2a, 4 C at ss_cold in that of f687c26, 0 C in a third build of the
        same design, where the worst landing is under 44 dB before any drift); row ``recal_step``
-       (stretch), listed in ``signoff/pending``.
+       (stretch). Out of reach after three recorded attempts (design notes): on the mapped ss_cold
+       loop a die 0.2% off fs/4 reads 43.31 dB before any drift, so no step is promised; listed
+       in ``signoff/pending``.
    * - With the real tail source, the return ratio at an amplifier's cmo/cmi break starts near
        -180 deg at low frequency, because the two amplifiers' common modes close a ring through
        R2 and Rf, so the phase margin read at the 0 dB crossing does not show stability alone.

@@ -122,9 +122,12 @@ design notes): Rd went from 51 to 57 units of Ra's 8, which raised the margin fr
 a and b read above 0.41, and none above 0.39 keeps the 44 dB row, so the margin row stays unmet.
 The stretch SNDR row (48 dB) is not met either. The recalibration step at ss_cold read 2 C here,
 4 C in the clean-clone run of f687c26 (the same circuits, another build) and 0 C in a build in the
-working tree (a die landing at the worst error read 43.90 dB there before any drift), so no step is
-promised yet and the drift row is a stretch row (doc/design_notes.rst, recalibration step from the
-worst landing). The run of f687c26 took 22.1 minutes on 8 cores (make check 1326 s), that of
+working tree (a die landing at the worst error read 43.90 dB there before any drift). On the mapped
+ss_cold loop a die whose resonance lies 0.2% above fs/4 reads 43.31 dB before any drift, and
+neither the exact weights nor a lossy resonator at ss_cold kept it over 44 dB across the landings
+(three recorded attempts, doc/design_notes.rst, recalibration step from the worst landing). No
+recalibration step is promised: start must be raised again after any change of temperature, and
+the drift row stays a stretch row. The run of f687c26 took 22.1 minutes on 8 cores (make check 1326 s), that of
 177d187, with the same benches, 31.7 minutes (1902 s), so CI's aim of 30 minutes is not held with
 margin (doc/design_notes.rst, run time on the drawn core).
 
@@ -178,7 +181,8 @@ loop model, mapped at every corner from transistor runs on the extracted core, m
 row at the three corners and at both extreme crossings (44.94 dB at the lowest, ss_cold), and
 agrees with the transistors' tone within 0.25 dB. Open, and listed in `signoff/pending` with
 figures: the modulus margin (0.361 to 0.374 against 0.5, out of reach after three recorded
-attempts), the recalibration step (0 to 4 C at ss_cold between builds), the uneven
+attempts), the recalibration step (0 to 4 C at ss_cold between builds, out of reach after three
+recorded attempts), the uneven
 code steps of the drawn capacitor banks, a tone locked to the clock at fs/4 (35.4 dB at the
 lowest), the thermal noise over the plan's budget when hot, three cases found at crossings that no
 row holds (the second amplifier's gain at ff, 1.62 V, 125 C; the landing of a slow die with RC low
