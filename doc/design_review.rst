@@ -66,9 +66,10 @@ that covers it, or says that it is not built yet.
    * - A dead oscillator counts 0 and an out-of-range corner ends on code 0, both without an error.
      - minor
      - cal_err is raised when a window counts under 512, or when the final code is 0 or 126 with
-       its count more than one step from 1024.
-     - Not built yet: the calibration logic and its bench (dead oscillator, frequency beyond each
-       end).
+       its count more than one step (7 counts, the coarsest end's 7.29) from the target.
+     - calib_bench cases against the model's search: a dead oscillator, counts of 511 and 512,
+       a resonance beyond each end of both ranges, and either side of one step past range 0's
+       low-C end and range 1's high-C end (row ``logic_bench``).
    * - The SNDR margin is thin: with 0.6% resonance error and Q = -100 the ideal loop's worst tone
        placement gives about 46 dB.
      - minor

@@ -1,24 +1,14 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model.search import FS, TARGET, THRESHOLD, TOP, bank_codes, calibrate, count, landing_margin
+from model import search
+from model.search import (DEAD, END_STEP, PULLING, QUARTER, TARGET, THRESHOLD, TOP, bank_codes,
+                          bank_law, cal_err, calibrate, count, landing_margin, search_windows)
 
-QUARTER = FS / 4
-
-
-PULLING = 0.0015
-
-
-def bank_law(rc_factor, placement=1.062, pulling=PULLING):
-    """Oscillator of two integrators whose halves hold 65 units, 40 more in range 1, and the bank's
-    bits, in units of C0/126, with 5 units of the drawn core's wiring and RC scaled by rc_factor
-    (placement and wiring fit the extracted core's resonance at both ends of range 1 at tt)."""
-    def law(rng, code):
-        bank1, bank2 = bank_codes(code)
-        c1 = (65 + 5 + 40 * rng + bank1) / 126
-        c2 = (65 + 5 + 40 * rng + bank2) / 126
-        return QUARTER * (1 + pulling) / (placement * rc_factor * np.sqrt(c1 * c2))
-    return law
+CALIB = Path(__file__).resolve().parent.parent / 'rtl' / 'calib.sv'
 
 
 def on_target(code_at_target, slope=0.0025):
@@ -116,3 +106,82 @@ def test_landing_margin_either_end():
     assert landing_margin(TOP - 20) == 20
     with pytest.raises(ValueError):
         landing_margin(127)
+
+
+def test_windows_run_in_order():
+    rng, code, windows = search_windows(on_target(40.3))
+    assert (rng, code) == (0, 40)
+    assert [window.trial for window in windows] == [THRESHOLD, 64, 32, 48, 40, 44, 42, 41, 40]
+    assert [window.rng for window in windows] == [0] * 9
+    assert windows[-1].count == count(on_target(40.3)(0, 40))
+
+
+def test_windows_agree_with_the_counts():
+    for law in (on_target(40.3), bank_law(0.78), bank_law(1.3), lambda r, c: QUARTER * 1.5 * (1 - 0.001 * c)):
+        rng, code, windows = search_windows(law)
+        assert calibrate(law) == (rng, code, {(w.rng, w.trial): w.count for w in windows})
+
+
+def test_top_trial_is_counted_at_the_top_code():
+    rng, code, windows = search_windows(lambda r, c: QUARTER * 1.5 * (1 - 0.001 * c))
+    assert code == TOP
+    assert len(windows) == 8
+    assert (windows[-1].trial, windows[-1].code) == (127, TOP)
+
+
+def test_code_counted_twice_keeps_its_first_place():
+    # the range window's code comes back as the bit-5 trial of range 0
+    law = on_target(80.3)
+    rng, code, windows = search_windows(law)
+    counts = calibrate(law)[2]
+    assert [window.trial for window in windows][:3] == [THRESHOLD, 64, THRESHOLD]
+    assert list(counts) == list(dict.fromkeys((window.rng, window.trial) for window in windows))
+    assert list(counts)[0] == (0, THRESHOLD)
+    assert len(counts) < len(windows)
+
+
+def test_cal_err_flags_a_dead_window():
+    rng, code, windows = search_windows(lambda r, c: QUARTER * 0.4995)
+    assert windows[-1].count == DEAD - 1
+    assert (rng, code) == (0, 1)
+    assert cal_err(rng, code, windows)
+    rng, code, windows = search_windows(lambda r, c: QUARTER * 0.5005)
+    assert windows[-1].count == DEAD
+    assert not cal_err(rng, code, windows)
+
+
+@pytest.mark.parametrize('rc_factor, landing, last, flagged', [
+    (1.7068, (0, 0), 1018, False),
+    (1.7080, (0, 0), 1017, True),
+    (0.6818, (1, TOP), 1031, False),
+    (0.6812, (1, TOP), 1032, True),
+    (1.0, (1, 17), 1022, False),
+])
+def test_cal_err_one_step_either_side_of_an_end(rc_factor, landing, last, flagged):
+    rng, code, windows = search_windows(bank_law(rc_factor))
+    assert (rng, code) == landing
+    assert windows[-1].count == last
+    assert cal_err(rng, code, windows) == flagged
+
+
+def test_end_step_is_the_coarsest_end_step():
+    law = bank_law(1.0)
+    steps = [TARGET * (law(rng, low) / law(rng, low + 1) - 1) for rng in (0, 1) for low in (0, TOP - 1)]
+    assert max(steps) == steps[0]
+    assert END_STEP < max(steps) < END_STEP + 0.5
+
+
+def calib_parameters():
+    text = CALIB.read_text()
+    found = dict(re.findall(r'parameter\s+int\s+(\w+)\s*=\s*(\d+)', text))
+    if not found:
+        raise ValueError(f'no parameters in {CALIB}')
+    return {name: int(value) for name, value in found.items()}
+
+
+def test_calib_parameters_match_the_model():
+    parameters = calib_parameters()
+    assert parameters == {'TARGET2': 2 * TARGET, 'THRESHOLD': THRESHOLD, 'TOP': TOP, 'BUILD': search.BUILD,
+                          'SETTLE': search.SETTLE, 'WINDOW': search.WINDOW, 'DEAD': DEAD,
+                          'END_STEP': END_STEP}
+    assert (search.BUILD, search.SETTLE, search.WINDOW) == (1024, 256, 2048)

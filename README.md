@@ -131,6 +131,31 @@ the drift row stays a stretch row. The run of f687c26 took 22.1 minutes on 8 cor
 177d187, with the same benches, 31.7 minutes (1902 s), so CI's aim of 30 minutes is not held with
 margin (doc/design_notes.rst, run time on the drawn core).
 
+### Calibration logic
+
+calib (rtl/calib.sv) is the search of the model (model/search.py) in synthesisable SystemVerilog for
+sky130_fd_sc_hd: a build-up wait of 1024 clocks, a range window at code 96, seven
+successive-approximation windows and one at the last trial's neighbour, each of 256 settling and
+2048 counting clocks (21,760 clocks, 2.72 ms at 8 MHz), with cal_err for a window under 512 counts or
+a final code at an end more than 7 counts from the target. rst_n, start and the override pins are
+taken as synchronous to clk. calib_bench runs it in Icarus beside a model oscillator whose
+frequency follows the code and range that calib drives, and compares the final range, code, count,
+cal_err and the clock at which done rises with the model's search on the same law. The model
+oscillator's phase restarts at each counting window as the model's count assumes, so the counts
+agree exactly. calib_flow runs the stock OpenROAD flow (flow/calib/config.mk) with the slow and
+fast Liberty of the kit's hd library (ss 100 C 1.60 V, ff -40 C 1.95 V; the kit has no hd Liberty
+above 100 C), then times the routed block at each corner alone with a 5% derate on cells and wires
+on the flow's own nominal extraction.
+
+| Figure | Bench | Source | Limit | Value |
+|---|---|---|---|---|
+| failing cases of 71 (RC sweep 0.70 to 1.42, ends of both ranges, dead oscillator, reset and start mid-search, each override, start after done) | calib_bench | RTL against the model | 0 | 0 |
+| output bits unknown after reset, RTL and synthesised netlist | calib_reset | RTL, and netlist with the kit's cell models | 0 | 0 and 0 |
+| setup / hold slack at the slow corner (ns) | calib_flow | routed | >= 0 | 47.36 / 0.725 |
+| setup / hold slack at the fast corner (ns) | calib_flow | routed | >= 0 | 48.94 / 0.194 |
+| detailed-route violations | calib_flow | routed | 0 | 0 |
+| standard cells; core area (um2) | calib_flow | routed | | 609; 13,190 |
+
 ![The drawn resonator core: amplifiers left and right, the common-centroid banks in the middle, resistors and oscnet below](doc/layout.png)
 
 ## Use
@@ -148,8 +173,9 @@ search of the summing node's weights on the loops that the model bench maps at e
 `cells/summer.sch` holds 57, a difference inside the SNDR's spread between builds
 (doc/design_notes.rst, summing-node weights).
 
-The project needs xschem, ngspice, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff runs every
+The project needs xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest, the sky130A PDK
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff runs every
 bench at the corners of the specification and judges each figure against its limit; for the drawn
 core it also runs DRC in KLayout's and Magic's decks, LVS and the extraction. Only `SIGNOFF PASS`,
 the last line of its output, is signed off. While the open items of `signoff/pending` remain, a run
@@ -162,11 +188,13 @@ ends `SIGNOFF OPEN`.
 | cells/ | xschem leaf cells: ota, capbank, oscnet, dac, summer, comparator, timing, bias |
 | spice/ | hand-written levels: resonator (with its resistor chains) and modulator (with the wire-load estimates of the nets outside the drawn core) |
 | layout/ | Magic Tcl: ota.tcl, banks.tcl (both banks in one common-centroid array), resnet.tcl (resistors, input gates, oscnet), and resonator.tcl, which places and wires them; extract.tcl and merge.py give the extracted core with parallel fingers joined (`make extract`) |
-| benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone, model, drift) |
+| benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone, model, drift, and calib_bench, calib_reset and calib_flow with their SystemVerilog testbenches) |
+| rtl/ | calib.sv, the calibration logic |
+| flow/ | calib/: the stock OpenROAD flow's config.mk and constraints for calib, and the script that times the routed block at one corner |
 | model/ | the calibration search; the loop model: element values (circuit), the transistor runs it is mapped from (mapping), the continuous-time loop filter and its fit (loopfilter), the exact discrete-time 1-bit loop (loop), SNDR (spectrum), modulus margin (margin), thermal noise (noise), the loop at one corner (mapped), the search of the summing node's weights (coefficients) and the drift from the worst landing (drift); the simulation and measurement code |
 | signoff/ | both configurations, the locked limits copies, the list of open items |
 | doc/ | design review table, design notes, layout.png (written by doc/plot_layout.py) |
-| tests/ | pytest for the model and measurement code; tests/faults/ holds the planted faults (layout, bias, DAC) |
+| tests/ | pytest for the model and measurement code; tests/faults/ holds the planted faults (layout, bias, DAC, calibration logic) |
 
 ## Status
 
@@ -179,14 +207,15 @@ resonator is lossy with a Q of 80 or more, or gaining only beyond -300, at each 
 common mode of both amplifiers settles with no ring after a kick, also at ff, 1.62 V, 125 C. The
 loop model, mapped at every corner from transistor runs on the extracted core, meets the 44 dB SNDR
 row at the three corners and at both extreme crossings (44.94 dB at the lowest, ss_cold), and
-agrees with the transistors' tone within 0.25 dB. Open, and listed in `signoff/pending` with
+agrees with the transistors' tone within 0.25 dB. The calibration logic matches the model's search
+in all 71 cases of its bench, resets with no unknown output, and routes through the stock OpenROAD
+flow with no violation and positive slack at the slow and fast corners. Open, and listed in `signoff/pending` with
 figures: the modulus margin (0.361 to 0.374 against 0.5, out of reach after three recorded
 attempts), the recalibration step (0 to 4 C at ss_cold between builds, out of reach after three
-recorded attempts), the uneven
-code steps of the drawn capacitor banks, a tone locked to the clock at fs/4 (35.4 dB at the
+recorded attempts), the uneven code steps of the drawn capacitor banks, a tone locked to the clock at fs/4 (35.4 dB at the
 lowest), the thermal noise over the plan's budget when hot, three cases found at crossings that no
 row holds (the second amplifier's gain at ff, 1.62 V, 125 C; the landing of a slow die with RC low
 at -40 C; the damping at tt and 125 C), osc_inject's shift read over its former 14 us window
-(0.0501% against 0.05%; 0.0046% over the 46 us it now runs), and the calibration logic with its
-bench, flow and fault. doc/design_notes.rst records each failure with its cause, and the runs at
+(0.0501% against 0.05%; 0.0046% over the 46 us it now runs). The datasheet is not written yet.
+doc/design_notes.rst records each failure with its cause, and the runs at
 the crossings.
