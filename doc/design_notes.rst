@@ -48,7 +48,8 @@ Landing code at the extreme corners (first cut)
    (osc_trim, ff_hot). The final amplifier pulls less at ff_hot, and its search then ran off the end
    (code 126, 0.99% error). R2 = Rf = 40.2 kohm lands ss_cold on code 4 and ff_hot on code 121
    (osc_trim). The banks' range is nearly used up: the two corners span 117 of the 126 steps, so
-   no placement leaves five steps at both ends.
+   no placement leaves five steps at both ends. The range plate (note "Range plate") later gave
+   the banks a second range.
 
 Input gates at ss_cold
    The input and dummy transmission gates were standard-threshold devices. At ss_cold, with both
@@ -64,8 +65,9 @@ Phase-lead resistor (first cut)
    parasitics add lag. Rz = 1 kohm gives 1, 0.03, -1.01, -0.02, +1.005. One fixed Rz cannot follow
    the amplifiers' bandwidth (72 MHz at ss_cold to 149 MHz at ff_hot, amp_loop), so \|Q\| read from
    the width of the AC resonance that osc_trim sweeps, at the searched code, is 244 at tt but 88 at
-   ss_cold and 75 at ff_hot, under the 100 of the budget. The loop model will show what that costs
-   in SNDR.
+   ss_cold and 75 at ff_hot, under the 100 of the budget. Rz is now 6.9 um on the drawn core
+   (note "Damping on the drawn core"), and the loop model, since built, fits each corner's
+   damping at the searched code and carries it into the SNDR rows (model bench).
 
 Amplifier dead state
    With fixed first-stage loads, the resonator latched with both outputs of an amplifier at
@@ -208,8 +210,9 @@ Amplifier speed against common-mode stability
 
    The kept design has the 1.5 um reference's currents, with mirrors 2.5 times wider. Its
    amplifiers run 100 / 205 MHz at ss_cold / ff_hot, and with Rz = 6.6 um the damping at ff_hot
-   rose to 0.0133. Rz is now 6.3 um (861 ohm, one op run at tt): 0.0116 at ff_hot and 0.0043 at
-   tt, against 0.0098 and 0.0023 with 6.0 um (osc_trim in scratch runs, schematic).
+   rose to 0.0133. Rz was then set to 6.3 um (861 ohm, one op run at tt): 0.0116 at ff_hot and
+   0.0043 at tt, against 0.0098 and 0.0023 with 6.0 um (osc_trim in scratch runs, schematic).
+   The drawn core takes 6.9 um (note "Damping on the drawn core").
 
 Oscillator at the slow hot crossing
    At ss, 1.62 V and 125 C with RC high the oscillator ran 7 to 20% below the AC resonance,
@@ -218,25 +221,27 @@ Oscillator at the slow hot crossing
    crossing run of amp_cmfb showed 30.8 and 28.6 degrees there; more compensation of the
    common-mode loop (sense capacitor, degeneration, load length) did not cure it.
 
-   Cause: each amplifier's tail source (eight units of 2/1 um) sat in triode at 1.62 V and
-   125 C (vds 0.25 V against a vdsat of 0.26 V at ss, 0.29 against 0.31 at ff; gds 121 and
-   167 uS; operating points of amp_cmfb's deck). Its conductance makes the first stage's current
-   follow the input common mode, so each amplifier's output common mode follows its input's;
-   vg2 sits on v1 through R2 and vg1 on v2 through Rf, so the two amplifiers close a common-mode
-   ring with positive gain, and the error amplifier (0.19 V/V, degenerated) cannot outweigh it.
-   The return ratio at the cmo/cmi break started at -180 deg at 1 kHz at both corners measured,
-   tt (21.8 dB) and ff at 1.62 V and 125 C (7.0 dB); with the tail replaced by an ideal current source it started at 0 deg with
-   40.5 dB (AC runs of amp_cmfb's tt deck with the loop opened by a large L and C).
+   Cause: each amplifier's tail source (eight units of 2/1 um) sat in triode at 1.62 V and 125 C
+   (vds 0.25 V against a vdsat of 0.26 V at ss, 0.29 against 0.31 at ff; gds 121 and 167 uS;
+   operating points of amp_cmfb's deck). Its conductance makes the first stage's current follow the
+   input common mode, so each amplifier's output common mode follows its input's; vg2 sits on v1
+   through R2 and vg1 on v2 through Rf, so the two amplifiers close a common-mode ring with
+   positive gain, and the error amplifier (0.19 V/V, degenerated) cannot outweigh it. The return
+   ratio at the cmo/cmi break started at -180 deg at 1 kHz at both corners measured, tt (21.8 dB)
+   and ff at 1.62 V and 125 C (7.0 dB); with the tail replaced by an ideal current source it
+   started at 0 deg with 40.5 dB (AC runs of amp_cmfb's tt deck with the loop opened by a large L
+   and C).
 
-   Fix: every mirror on ibias is 2.5 times wider at the same ratios (reference 3.75 um, tail
-   units 5 um, and so on), so the tail keeps 0.085 V above vdsat at ss and 0.10 V at ff, both at
-   1.62 V and 125 C. amp_cmfb at the crossings now gives 55.5 to 72.1 degrees, and osc_trim
-   calibrates at all five crossings (table below). The ring is weaker but still inside the
-   opened loop: the return ratio still starts near -180 deg at low frequency (seen on the scratch
-   build with three times wider mirrors), so amp_cmfb's
-   figure is read at the loop's 0 dB crossing, and the oscillator runs at the crossings are the
-   check that no common-mode oscillation is left. The M2 reference of the output stage's bias
-   is 5% under the ratio (4.75 um), which keeps the swing gap at ff_hot 0.241 V.
+   Fix: every mirror on ibias is 2.5 times wider at the same ratios (reference 3.75 um, tail units
+   5 um, and so on), so the tail keeps 0.085 V above vdsat at ss and 0.10 V at ff, both at 1.62 V
+   and 125 C. amp_cmfb at the crossings then gave 55.5 to 72.1 degrees on the schematic (54.1 to
+   68.8 on the drawn core, note "Crossed corners"), and osc_trim calibrates at all five crossings
+   (table below). The ring is weaker but still inside the opened loop: the return ratio still
+   starts near -180 deg at low frequency (seen on the scratch build with three times wider
+   mirrors), so amp_cmfb's figure is read at the loop's 0 dB crossing, and the oscillator runs at
+   the crossings are the check that no common-mode oscillation is left. The M2 reference of the
+   output stage's bias is 5% under the ratio (4.75 um), which keeps the swing gap at ff_hot
+   0.241 V.
 
 Oscillator pulling
    On the schematic the oscillator ran 0.20 to 0.25% below the converting resonance (osc_trim at
@@ -249,7 +254,10 @@ Oscillator pulling
    search on a law fitted to the extracted core (tests/test_search.py, 0.15% pulling) lands at
    most 0.39% off in oscillator mode and 0.35% off converting, and at least 7 steps inside its
    range. The code step at the low end of range 0 is about 0.5%, so one die can land up to about
-   0.25% from the target; the worst converting error met is 0.44% (slow hot crossing).
+   0.25% from the target; the worst converting error met at a corner's own landing is 0.44%
+   (slow hot crossing). On the extracted core's own AC law, dies 1.5% either side of tt land up
+   to -0.54% off, because the drawn banks' steps are uneven (drift bench; note "Uneven bank steps
+   on the drawn core").
 
 Extracted core in transient benches
    Magic's flat netlist of the core has every transistor finger as its own device (3167
@@ -313,8 +321,10 @@ Run time on the drawn core
    check 1902 s, the rows 1593 s, the faults 233 s against 177 s), with no other job on the
    machine: the aim of 30 minutes is not held with margin. The largest repeated cost is the
    oscillator run that measures the pulling in every search (2.2 minutes of the model bench's 4.9
-   at tt in that run), which the osc_trim, model, drift and tone benches each make at
-   every corner they run.
+   at tt in that run), which the osc_trim, model, drift and tone benches each make at every
+   corner they run. With the calibration logic's three benches and its planted fault added, the
+   clean-clone run of 3803806 took 22.6 minutes (make check 1356 s, the modulator's rows 1013 s,
+   its three faults 289 s).
 
 Amplifier gain at its own virtual ground
    On the extracted core at ff_hot, amp_loop's first amplifier, driven through the resonator's
@@ -323,7 +333,9 @@ Amplifier gain at its own virtual ground
    change). Driven at vg1 through 200 kohm, the same extracted netlist falls through 0 dB at
    153 MHz with 80.2 degrees (scratch AC run). The bench now drives each amplifier at its own
    virtual ground; the schematic figures moved by under 0.1 dB and 1 MHz (tt, ss_cold, ff_hot),
-   and the extracted core of the final design gives 152 MHz and 79.5 degrees at ff_hot (CI run).
+   and the extracted core gave 152 MHz and 79.5 degrees at ff_hot in the clean-clone CI run of
+   70f8163 (signoff/resonator.toml, 79 fixed units, Rz = 6.3 um), and 156 MHz and 81.1 degrees
+   with 65 fixed units and Rz = 6.9 um in those of d3ecd2a and 3803806.
    The path that outgrows the amplifier when driven through the input was not isolated.
 
 Input coupling in oscillator mode
@@ -333,8 +345,8 @@ Input coupling in oscillator mode
    interleaved with the second half and the dummy, couple another 27 fF from the input side
    into the inbp side (signoff's extracted netlist of the core). A shunt in oscnet now ties inap
    and inan to vcm in oscillator mode (0.27 kohm at tt, 1.2 kohm at ss_cold, one op run), and
-   osc_inject on the extracted core gives 0.0058% (tt, range 0 code 69); on the schematic it
-   stays 0.0000.
+   osc_inject on the extracted core gave 0.0058% (tt, range 0 code 69, the build with 79 fixed
+   units; the final banks' figure is in the next note); on the schematic it stayed 0.0000.
 
 Injection read over whole beats
    With the drawn core's final banks, osc_inject gave 0.0501% at tt (range 1 code 17; row
@@ -383,19 +395,21 @@ Crossed corners
    A second round on the schematic core after the fix failed only the second amplifier's gain at
    fast low hot (59.4 dB).
 
-   The table is the round on the drawn core as it is now (extracted core, 65 fixed units,
-   Rz = 6.9 um, count target 1024.5). The slow hot and fast cold rows of osc_trim are those of
-   the locked corners' ``at`` runs; osc_trim's runs at a crossing also ran at -40 C and 125 C,
-   and tt's at both ends (scratch runs of the same design), which gave the last rows. Three
-   figures miss where no row holds them, and are listed in ``signoff/pending``: the second
-   amplifier's gain at fast low hot (59.0 dB against the 60 dB of the locked rows); the landing
-   of a slow die with RC low at -40 C (ss, 1.8 V: range 1 code 124, 2 steps from the top against
-   the 4 of the landing rows, both errors under 0.32%); and the damping at tt and 125 C (0.0129
-   against 0.0125, a lossy Q of 78). A range plate of 54 units (search threshold at code 116)
-   landed that slow die at code 95 with every landing, resonance and damping row met (osc_trim
-   on a scratch build of the extracted core; its damping at tt and 125 C was 0.0136), but its
-   wider range switch failed Magic's LU.3 rule (P-diffusion too far from an N-tap) and was not
-   taken.
+   The table is the round on the drawn core (extracted core, 65 fixed units, Rz = 6.9 um, count
+   target 1024.5, Rd of 51 units). Only Rd has changed since (57 units, note "Summing-node weights
+   for the modulus margin"), and with it the clean-clone CI runs of d3ecd2a and 3803806 read the
+   locked slow hot and fast cold osc_trim figures within 0.001 of this table's. The slow hot and
+   fast cold rows of osc_trim are those of the locked corners' ``at`` runs; osc_trim's runs at a
+   crossing also ran at -40 C and 125 C, and tt's at both ends (scratch runs of the same design),
+   which gave the last rows. Three figures miss where no row holds them, and are listed in
+   ``signoff/pending``: the second amplifier's gain at fast low hot (59.0 dB against the 60 dB of
+   the locked rows); the landing of a slow die with RC low at -40 C (ss, 1.8 V: range 1 code 124, 2
+   steps from the top against the 4 of the landing rows, both errors under 0.32%); and the damping
+   at tt and 125 C (0.0129 against 0.0125, a lossy Q of 78). A range plate of 54 units (search
+   threshold at code 116) landed that slow die at code 95 with every landing, resonance and damping
+   row met (osc_trim on a scratch build of the extracted core; its damping at tt and 125 C was
+   0.0136), but its wider range switch failed Magic's LU.3 rule (P-diffusion too far from an N-tap)
+   and was not taken.
 
    .. list-table::
       :header-rows: 1
@@ -565,8 +579,8 @@ Summing-node weights for the modulus margin
         - the margin peaks near beta = 0
       * - 2, ``make optimise``: grid of 11 x 7 points, then 40 simplex steps on the criterion of
           "Design of high-order sigma-delta modulators for parallel analog-to-digital
-          converters" (section 5.3, eq. 5.14) with its resolution term made a bound, each run's lowest SNDR
-          within 1 dB of the exact coefficients'
+          converters" (section 5.3, eq. 5.14) with its resolution term made a bound, each
+          run's lowest SNDR within 1 dB of the exact coefficients'
         - the loops mapped by the model bench at the three corners and both extreme crossings,
           144 runs of 2^14 samples a point (``model/coefficients.py`` on the mapping of Rd of 57
           units)
@@ -596,8 +610,9 @@ Summing-node weights for the modulus margin
    this design) the margin reads 0.361 at tt, 0.374 at ss_cold, 0.367 at ff_hot, 0.366 at the
    slow hot and 0.374 at the fast cold crossing, and the lowest SNDR 46.41, 44.69, 45.67, 45.20
    and 45.28 dB; the clean-clone CI run of d3ecd2a reads the same except 0.373 and 44.94 dB at
-   ss_cold. The pulse bench's fourth sample reads -1.056 to -1.062 of the second (tt, 10
-   mismatch samples), as the weights predict (-1/(0.5 + 0.5 x 51/57) = -1.056).
+   ss_cold, and that of 3803806 the same as d3ecd2a except 44.32 dB at ss_cold. The pulse
+   bench's fourth sample reads -1.056 to -1.062 of the second (tt, 10 mismatch samples), as the
+   weights predict (-1/(0.5 + 0.5 x 51/57) = -1.056).
 
    Why 0.5 stays out of reach: a grid with no bound on the SNDR, alpha 0.6 to 4 and beta -0.8 to
    0.8 on the mapped tt loop (171 points, 2^13 samples, scratch run), peaks at 0.393. The noise
@@ -607,7 +622,7 @@ Summing-node weights for the modulus margin
    least-squares ratio of the bits to the sum, which the loop settles 25 to 33% above the gain at
    which the margin would read 0.5 at every weight tried (2.70 against 2.05 1/V at the exact
    weights, 2.89 against 2.26 at 57 units, 3.06 against 2.46 at 64 units; tt, scratch runs).
-   The notch at fs/4 is fixed by the resonator, and the mean of ln |NTF| over the circle stays
+   The notch at fs/4 is fixed by the resonator, and the mean of ln \|NTF\| over the circle stays
    zero (Bode's integral; -0.0002 in those runs), so lowering the peak at dc spreads the noise
    elsewhere, and past alpha of about 1.3 it fills the band: the lowest SNDR falls. The row stays
    unmet, listed in ``signoff/pending`` with its best figure.
@@ -651,9 +666,10 @@ Recalibration step from the worst landing
 
    ``recal_step_c`` reads 10, 2 and 6 C in the CI run, 10, 4 and 6 C in the clean-clone CI run
    of f687c26 (the same circuits, another build), but 0 C at ss_cold in the scratch build, where
-   a die that lands at the worst high error is under the SNDR row before any drift. No step can
-   be promised yet, and the ``recal_step`` row is a stretch row. The SNDR does
-   not fall steadily with the step (tt, cool: 44.64 dB at -6 C, 45.02 dB at -8 C), because the
+   a die that lands at the worst high error is under the SNDR row before any drift, and in the
+   clean-clone CI run of 3803806 (the same circuits; 43.62 dB from the cool start at zero step).
+   No step can be promised, and the ``recal_step`` row is a stretch row. The SNDR does not fall
+   steadily with the step (tt, cool: 44.64 dB at -6 C, 45.02 dB at -8 C), because the
    lowest of 144 runs moves by up to about 1 dB with small changes of the loop, so the first
    failing step can move by a grid step or two between builds. The worst starts exceed the
    design review's 0.45% because the drawn banks' steps are uneven (next note).
@@ -710,10 +726,12 @@ Uneven bank steps on the drawn core
    column's bottom-plate line, which is the output side of the same half, so the extra
    capacitance of a bit follows the length of its tracks rather than its weight; that reading of
    the script is not yet checked by a changed drawing. Every corner's own landing meets its
-   rows, but the search lands dies between them up to -0.54% / +0.41% off at tt (drift bench).
-   Not mended yet: the plate routes in ``layout/banks.tcl`` are to be balanced against the
-   extraction, and the search's worst error of finding 1 checked on the extracted law. Listed in
-   ``signoff/pending``.
+   rows, but on the extracted core's own AC law the search lands dies 1.5% either side of tt up
+   to -0.54% / +0.41% off (drift bench), where the design review's first finding reads 0.35%
+   over the whole RC range on a fitted law with even steps (``tests/test_search.py``). Not
+   mended: the plate routes in ``layout/banks.tcl`` are not balanced against the extraction, and
+   the search's worst error over the whole RC range is not read on the extracted law. Listed in
+   ``signoff/pending`` (bank_steps_drawn).
 
 Common mode after a kick
    The return ratio at each amplifier's cmo/cmi break starts near -180 deg at low frequency on

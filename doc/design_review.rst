@@ -2,12 +2,12 @@ Design review
 =============
 
 The architecture was reviewed twice before design work, once more after the first cut (the five
-rows before the last five), and once more before the loop model was built (the last seven rows),
+rows before the last seven), and once more before the loop model was built (the last seven rows),
 each time by reviewers who had no part in it and who were given only the specification, the plan
 and, the last two times, the measured design. They worked concrete cases by reading and
 arithmetic, the last time with a small ideal loop in numpy. Every finding below was taken into
 the design, or is listed as open in ``signoff/pending``. The last column names the test or run
-that covers it, or says that it is not built yet.
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ that covers it, or says that it is not built yet.
      - serious
      - Nominal placement taken from the transistor AC resonance so that every corner lands at
        least 4 code steps inside its range. The 120 MHz amplifier at ss_cold was not reached
-       (see finding 12).
+       (see the finding on the first cut's amplifiers below).
      - Project row ``trim_landing`` (osc_trim prints the landing margin, and the AC resonance at
        codes 0 and 126) at every corner.
    * - Both integrators invert and Rf is crossed, so a straight Ra gives the a path the wrong sign
@@ -52,7 +52,9 @@ that covers it, or says that it is not built yet.
    * - res_high_po drifts +0.05%/C after calibration while MIM does not, so a part calibrated at
        27 C passes 0.6% near 35 C.
      - serious (product)
-     - The datasheet is to give the temperature step after which calibration is started again.
+     - The datasheet is to give the temperature step after which calibration is started again;
+       since no step can be promised (last column), it is to say that start is raised again
+       after any change of temperature.
      - Drift bench (``recal_step_c``, row ``recal_step``, a stretch row because the step at
        ss_cold reads 0 to 4 C between builds and is out of reach after three recorded attempts;
        listed in ``signoff/pending``). Design notes, recalibration step from the worst landing.
@@ -172,14 +174,14 @@ that covers it, or says that it is not built yet.
      - serious (product)
      - The drift run starts from the search's worst converting error over dies 1.5% either side
        of the corner's, in the direction that the step's drift makes worse, steps 2 C at a time
-       both ways, and reports the first step under 44 dB; the datasheet takes the smallest over
-       the corners.
+       both ways, and reports the first step under 44 dB, the smallest over the corners being
+       meant for the datasheet; none can be promised (last column).
      - Drift bench at every corner (``recal_step_c``: 10 C at tt, 2 C at ss_cold, 6 C at ff_hot
        in the CI run of d3ecd2a, 4 C at ss_cold in that of f687c26, 0 C in a third build of the
-       same design, where the worst landing is under 44 dB before any drift); row ``recal_step``
-       (stretch). Out of reach after three recorded attempts (design notes): on the mapped ss_cold
-       loop a die 0.2% off fs/4 reads 43.31 dB before any drift, so no step is promised; listed
-       in ``signoff/pending``.
+       same design and in the CI run of 3803806, where the worst landing is under 44 dB before
+       any drift); row ``recal_step`` (stretch). Out of reach after three recorded attempts
+       (design notes): on the mapped ss_cold loop a die 0.2% off fs/4 reads 43.31 dB before any
+       drift, so no step is promised; listed in ``signoff/pending``.
    * - With the real tail source, the return ratio at an amplifier's cmo/cmi break starts near
        -180 deg at low frequency, because the two amplifiers' common modes close a ring through
        R2 and Rf, so the phase margin read at the 0 dB crossing does not show stability alone.

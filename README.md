@@ -145,7 +145,8 @@ oscillator's phase restarts at each counting window as the model's count assumes
 agree exactly. calib_flow runs the stock OpenROAD flow (flow/calib/config.mk) with the slow and
 fast Liberty of the kit's hd library (ss 100 C 1.60 V, ff -40 C 1.95 V; the kit has no hd Liberty
 above 100 C), then times the routed block at each corner alone with a 5% derate on cells and wires
-on the flow's own nominal extraction.
+on the flow's own nominal extraction. The figures are from the clean-clone run of `.ci/run` on commit
+3803806 (the flow took 3.6 minutes of wall time and 5.0 of CPU there).
 
 | Figure | Bench | Source | Limit | Value |
 |---|---|---|---|---|
