@@ -4,7 +4,9 @@ CORE_LEAVES := ota capbank oscnet
 CONFIG := signoff/nitro_notch.toml
 CORE_CONFIG := signoff/resonator.toml
 PYTHON ?= python3
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic's output order and last digits follow its memory addresses, so it runs with address
+# randomisation off: the same sources then give the same layout and the same extracted netlist
+MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := ota banks resnet
 
 .PHONY: all netlist layout extract test signoff check tone optimise clean
@@ -67,8 +69,11 @@ optimise: netlist extract
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once: the core's (two cores, a few minutes) beside the modulator's
+# both configurations at once: the core's (two cores, a few minutes) beside the modulator's, after
+# the run's name for the datasheet (commit, whether the tree held changes, and the date)
 signoff: netlist extract
+	{ git rev-parse --short HEAD; test -z "$$(git status --porcelain)" && echo clean || echo modified; \
+	  date -u +%Y-%m-%d; } > build/run.txt
 	signoff run -j 2 $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); modulator=$$?; \
 	wait $$core; core_status=$$?; \
@@ -79,3 +84,56 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# the long runs: too long for CI, and no row reads them. Each runs one signoff run at a time (the
+# benches use up to three processes), and make long records every outcome in doc/long_runs.rst
+LONG := build/long
+
+.PHONY: laws levels calsweep long
+
+# the converting AC law at every code: tt, ss_cold and ff_hot, then tt at -40 and 125 C. signoff
+# empties --out first, so the two sweeps take two folders
+laws: netlist extract
+	@mkdir -p $(LONG)
+	signoff sim $(CONFIG) law -j 1 --corner tt,ss_cold,ff_hot --out $(LONG)/laws/corners > $(LONG)/laws_corners.log 2>&1; \
+	corners=$$?; cat $(LONG)/laws_corners.log; \
+	signoff sim $(CONFIG) law -j 1 --corner tt --at temp=-40,125 --out $(LONG)/laws/temperatures > $(LONG)/laws_temperatures.log 2>&1; \
+	temperatures=$$?; cat $(LONG)/laws_temperatures.log; \
+	test $$corners -eq 0 && test $$temperatures -eq 0
+
+levels: netlist extract
+	@mkdir -p $(LONG)
+	signoff sim $(CONFIG) levels -j 1 --corner tt --out $(LONG)/levels > $(LONG)/levels.log 2>&1; \
+	status=$$?; cat $(LONG)/levels.log; exit $$status
+
+# the sweep needs only the three runs at tt, so make long runs it even when a law run at another
+# corner has failed
+SWEEP = rm -f $(LONG)/calsweep.csv; \
+	$(PYTHON) -m model.calsweep $(LONG)/laws $(LONG)/calsweep.csv > $(LONG)/calsweep.log 2>&1; \
+	status=$$?; cat $(LONG)/calsweep.log; exit $$status
+
+calsweep: laws
+	$(SWEEP)
+
+# every run even after a failure, then the record, which shows the failures. The sub-make has a
+# line of its own, because make -n runs such a line, and would run the rest of it too
+long:
+	@mkdir -p $(LONG)
+	{ git rev-parse --short HEAD; test -z "$$(git status --porcelain)" && echo clean || echo modified; \
+	  date -u +%Y-%m-%d; } > $(LONG)/run.txt
+	$(MAKE) -j1 -k laws levels; echo $$? > $(LONG)/runs.status
+	( $(SWEEP) ); echo $$? > $(LONG)/sweep.status
+	$(PYTHON) doc/long_runs.py
+	test "$$(cat $(LONG)/runs.status)" -eq 0 && test "$$(cat $(LONG)/sweep.status)" -eq 0
+
+# the datasheet from the last make signoff and make long, with its plots and the layout's picture
+# (doc/plot_layout.py needs a Python with the klayout module, $(PYTHON_EXE) on this machine)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: datasheet
+
+datasheet: layout
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "datasheet: set KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plots.py --build build
+	$(PYTHON) doc/datasheet.py build

@@ -69,4 +69,9 @@ echo "settle_us = $&fast_settle"
 echo "ib_final_ua = $&fast_ua"
 echo "settle_us = $&slow_settle"
 echo "ib_final_ua = $&slow_ua"
+
+* waveforms for the datasheet's plot (doc/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata bias_start_waves.txt i(vprobe_fast) i(vprobe_slow)
 .endc

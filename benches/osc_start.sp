@@ -34,5 +34,10 @@ let amplitude = abs(v(v1p,v1n))
 meas tran start_s when amplitude=0.1 cross=1
 let start_us = start_s * 1e6
 echo "start_us = $&start_us"
+
+* waveforms for the datasheet's plot (doc/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata osc_start_waves.txt v(v1p,v1n) v(vdda)
 .endc
 .end

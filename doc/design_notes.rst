@@ -751,3 +751,31 @@ Planted DAC fault
    transistors' then differs by 0.28 to 0.32 of the sample at 2 Ts at the three corners, where
    ``model_pulse`` allows 0.05 (the fault runs of the clean-clone CI run of d3ecd2a, 176 s for
    both planted faults of the modulator).
+
+Repeatable builds
+   Two extractions of the same sources gave netlists that differed in the order of Magic's
+   parasitic capacitors and in the last digit of a few of their values (two scratch clones of
+   3803806, ``make extract``), so the transistor runs of the same design differed in their last
+   digits, and the model's lowest SNDR at ss_cold read 44.94 dB in the clean-clone CI run of
+   d3ecd2a and 44.32 dB in that of 3803806, with no change to any circuit between them. Magic's
+   order follows its memory addresses, so ``make`` now runs Magic with address randomisation off
+   (``setarch -R``), and ``layout/merge.py`` sorts the capacitors by their nets. Two clones built
+   from scratch that way gave the same netlist to the byte, and the model bench on it reads
+   46.41, 44.46 and 45.67 dB at tt, ss_cold and ff_hot and 45.20 and 45.28 dB at the slow hot
+   and fast cold crossings (a scratch signoff sim). The spread between the earlier builds is
+   the measure of how thin the ss_cold row is: the same loop read from 44.32 to 44.94 dB with
+   changes in the last digits of its capacitors.
+
+Small inputs
+   The long run of SNDR against input level at tt (``make levels``, model on the loop mapped from
+   the extracted core, recorded in doc/long_runs.rst) fails from -60 to -35 dBFS: in at least one
+   of the 144 runs at each of those levels the bitstream holds one level over the whole record,
+   which the spectrum code refuses. At -30 dBFS the lowest SNDR reads 11.8 dB against a best of
+   39.9 dB, and it stays far under the best up to -10 dBFS (37.9 against 51.8 dB); from -5 dBFS
+   up the row's 44 dB is met. A check on the mapped loop at -40 dBFS with no comparator offset
+   (scratch run) found about half of the runs holding a constant bit. A constant bit is a state
+   that the loop can keep: the direct DAC term holds the sum's sign, and the lossy resonator's
+   response to a small input at fs/4 never outweighs it. It is the band-pass form of a 1-bit loop's
+   idle pattern, and it leaves nothing of a small input in the band. No row holds a small input, and
+   no fix is tried yet (a dither at the summing node, or a loss that the loop can outweigh, would
+   each have to keep every row). Listed in ``signoff/pending`` (``small_input_lock``).

@@ -9,8 +9,9 @@ by up to the count. Here parallel devices (same model, w, l, gate, bulk, and the
 source and drain nets in either order) become one device with m = N and the mean of their
 areas and perimeters, each taken from the first finger's drain and source, so the junction
 capacitance of every net is kept exactly. MIM units with the
-same plates join the same way. Resistors and parasitic capacitors pass through unchanged,
-except capacitors of zero value, which are dropped.
+same plates join the same way. Resistors pass through unchanged. Parasitic capacitors of zero
+value are dropped, and the others are sorted by their nets and renamed, because Magic lists them
+in an order that changes from one run to the next: the same layout then gives the same netlist.
 """
 import re
 import sys
@@ -70,6 +71,8 @@ def merge(lines):
             groups[key] = []
             order.append(key)
         groups[key].append((nets, model, params))
+    capacitors = canonical_capacitors([line for line in passed if line.startswith('C')])
+    passed = [line for line in passed if not line.startswith('C')] + capacitors
     devices = []
     for index, key in enumerate(order):
         members = groups[key]
@@ -84,6 +87,21 @@ def merge(lines):
         text = ' '.join(f'{k}={v}' for k, v in merged.items())
         devices.append(f'XM{index} {" ".join(nets)} {model} {text} m={count}')
     return devices, passed
+
+
+def canonical_capacitors(lines):
+    """Capacitor lines with their two nets in order, sorted and renamed C0, C1, ..."""
+    found = []
+    for line in lines:
+        body, mark, note = line.partition('$')
+        fields = body.split()
+        if len(fields) != 4:
+            raise SystemExit(f'merge: unread capacitor line: {line}')
+        first, second = sorted(fields[1:3])
+        found.append((first, second, float_value(fields[3]), fields[3], f' ${note}' if mark else ''))
+    found.sort()
+    return [f'C{index} {first} {second} {value}{note}'
+            for index, (first, second, _, value, note) in enumerate(found)]
 
 
 def oriented(nets, member_nets, member_params):

@@ -64,8 +64,9 @@ def unity_scale(fitted):
     return fitted.vdd * fitted.r_a / (fitted.r_a + fitted.r_d) / 0.5
 
 
-def figures(fitted, density, samples=SAMPLES, settle=SETTLE, placements=None):
-    """SNDR over every column, and the modulus margin at the effective gain of the same run.
+def figures(fitted, density, samples=SAMPLES, settle=SETTLE, placements=None, level=LEVEL):
+    """SNDR over every column, and the modulus margin at the effective gain of the same run, with
+    the input at level times full scale.
 
     The tone locked to the clock at exactly fs/4 runs beside them as its own figure."""
     if placements is None:
@@ -76,7 +77,9 @@ def figures(fitted, density, samples=SAMPLES, settle=SETTLE, placements=None):
     frequency, phase, duty, offset = (np.concatenate((ours, theirs)) for ours, theirs
                                       in zip((frequency, phase, duty, offset), locked[:4]))
 
-    amplitude = LEVEL * FULL_SCALE * fitted.vdd
+    if not (np.isfinite(level) and level > 0):
+        raise ValueError(f'input level {level!r} is not a positive fraction of full scale')
+    amplitude = level * FULL_SCALE * fitted.vdd
     bits, sums = loop.simulate(fitted, samples, frequency, amplitude, phase, duty, offset, JITTER,
                                noise.zoh_sigma(density), SEED, settle)
     sndr = spectrum.sndr_db(bits, frequency, samples=samples)

@@ -94,14 +94,15 @@ def damping(frequency, real, imaginary):
 class Law:
     """AC resonance of the resonator in conversion mode at (range, code) (Hz), simulated when first asked."""
 
-    def __init__(self, corner, folder=None):
+    def __init__(self, corner, folder=None, sweep=SWEEP):
         self.corner = corner
         self.folder = folder or corner.folder / 'resonance'
+        self.sweep = sweep
         self.found = {}
 
     def __call__(self, rng, code):
         if (rng, code) not in self.found:
-            start, stop, points = SWEEP
+            start, stop, points = self.sweep
             name = f'range{rng}_code{code}'
             deck = spice.deck('nitro-notch resonator AC resonance', self.corner,
                               converter_body(self.corner, rng, code),

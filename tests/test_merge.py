@@ -44,7 +44,7 @@ def test_mim_units_join_and_resistors_pass(tmp_path):
 def test_zero_capacitors_dropped(tmp_path):
     text = joined(tmp_path)
     caps = [line for line in text.splitlines() if line.startswith('C')]
-    assert caps == ['C1 v1p vg1p 1.5f']
+    assert caps == ['C0 v1p vg1p 1.5f']
 
 
 def test_wrapper_has_the_schematic_port_order(tmp_path):
@@ -58,3 +58,15 @@ def test_missing_port_refused(tmp_path):
     broken.write_text(CASE.read_text().replace(' rng ', ' rngx '))
     with pytest.raises(SystemExit):
         merge.main(str(broken), str(tmp_path / 'out.spice'))
+
+
+def test_capacitors_in_one_order_whatever_order_magic_writes():
+    first = ['C7 b v1 2f', 'C2 a v1 1f', 'C9 v1 a 0.5f']
+    second = ['C0 a v1 0.5f', 'C1 v1 b 2f', 'C5 v1 a 1f']
+    assert merge.canonical_capacitors(first) == merge.canonical_capacitors(second)
+    assert merge.canonical_capacitors(first) == ['C0 a v1 0.5f', 'C1 a v1 1f', 'C2 b v1 2f']
+
+
+def test_capacitor_line_garbled():
+    with pytest.raises(SystemExit):
+        merge.canonical_capacitors(['C1 a b'])

@@ -1,0 +1,84 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location('datasheet', ROOT / 'doc' / 'datasheet.py')
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+def test_run_name(tmp_path):
+    (tmp_path / 'run.txt').write_text('3803806\nclean\n2026-12-21\n')
+    assert datasheet.run_name(tmp_path) == 'the `make signoff` run of commit 3803806 (a clean tree, 2026-12-21)'
+
+
+@pytest.mark.parametrize('text', ['', '3803806\n', '3803806\ndirty\n2026-12-21\n', '3803806\nclean\n21.12.26\n'])
+def test_run_name_rejects_garbled(tmp_path, text):
+    (tmp_path / 'run.txt').write_text(text)
+    with pytest.raises(ValueError):
+        datasheet.run_name(tmp_path)
+
+
+def test_run_name_missing(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.run_name(tmp_path)
+
+
+def test_values(tmp_path):
+    path = tmp_path / 'values.csv'
+    path.write_text('row,where,value,unit,netlist\nsndr,tt,44.68,dB,configured\nsndr,ss_cold temp=125,43.9,dB,configured\n')
+    assert datasheet.values(path) == {'sndr': {'tt': [44.68], 'ss_cold temp=125': [43.9]}}
+
+
+def test_worst_in_both_orders():
+    ceiling = {'name': 'bias_start', 'max': 20}
+    floor = {'name': 'sndr', 'min': 44}
+    window = {'name': 'damping', 'min': -0.0033, 'max': 0.0125}
+    assert datasheet.worst(ceiling, [0.41, 0.0]) == 0.41
+    assert datasheet.worst(ceiling, [0.0, 0.41]) == 0.41
+    assert datasheet.worst(floor, [45.0, 44.3]) == 44.3
+    assert datasheet.worst(floor, [44.3, 45.0]) == 44.3
+    assert datasheet.worst(window, [0.012, -0.003]) == -0.003
+    assert datasheet.worst(window, [-0.001, 0.012]) == 0.012
+    with pytest.raises(ValueError):
+        datasheet.worst(floor, [])
+
+
+def test_values_rejects_unparsed(tmp_path):
+    path = tmp_path / 'values.csv'
+    path.write_text('row,where,value,unit,netlist\nsndr,tt,n/a,dB,configured\n')
+    with pytest.raises(ValueError):
+        datasheet.values(path)
+
+
+def test_limits_and_misses():
+    window = {'name': 'damping', 'min': -0.0033, 'max': 0.0125}
+    floor = {'name': 'sndr', 'min': 44, 'unit': 'dB', 'stretch': True}
+    ceiling = {'name': 'resonance', 'max': 0.6}
+    assert datasheet.limit(window) == '-0.0033 to 0.0125'
+    assert datasheet.limit(floor) == '>= 44 dB (stretch)'
+    assert datasheet.limit(ceiling) == '<= 0.6'
+    assert datasheet.cell(floor, 43.99) == '43.99 (missed)'
+    assert datasheet.cell(floor, 44.0) == '44'
+    assert datasheet.cell(ceiling, 0.61) == '0.61 (missed)'
+    assert datasheet.cell(window, 0.0126) == '0.0126 (missed)'
+    assert datasheet.cell(window, -0.0034) == '-0.0034 (missed)'
+    with pytest.raises(ValueError):
+        datasheet.limit({'name': 'bare'})
+
+
+def test_every_row_has_a_source():
+    for config in datasheet.CONFIGS:
+        for row in datasheet.rows(config):
+            assert datasheet.source(config, row)
+
+
+def test_expand_rejects_an_unknown_include(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.expand('Title\n=====\n\n.. include:: other.rst\n', tmp_path)
+
+
+def test_expand_keeps_plain_lines(tmp_path):
+    assert datasheet.expand('Title\n=====\n\nText.\n', tmp_path) == 'Title\n=====\n\nText.\n'
