@@ -4,6 +4,7 @@ python3 doc/datasheet.py [BUILD] reads BUILD/run.txt and the values.csv of both 
 runs under BUILD/signoff/, with the rows of signoff/*.toml, the list in signoff/pending and the
 long runs' record doc/long_runs.rst, and puts them in place of the source's include lines."""
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -66,7 +67,11 @@ def values(path):
         raise ValueError(f'{path}: no values; the run did not finish') from None
     for line in table:
         try:
-            found.setdefault(line['row'], {}).setdefault(line['where'], []).append(float(line['value']))
+            where = line['where']
+            sample = re.fullmatch(r'(\S+) sample \d+', where)
+            if sample:
+                where = f'{sample.group(1)} samples'
+            found.setdefault(line['row'], {}).setdefault(where, []).append(float(line['value']))
         except (KeyError, TypeError, ValueError):
             raise ValueError(f'{path}: unparsed line {line}') from None
     return found
@@ -120,9 +125,17 @@ def table(config, found, figures):
         places = figures.get(row['name'])
         if not places:
             raise ValueError(f'{config}: row {row["name"]} has no figure in the run')
-        corners = [cell(row, worst(row, places[corner])) if corner in places else '' for corner in CORNERS]
-        elsewhere = [f'{cell(row, worst(row, figures))} at {where}' for where, figures in places.items()
-                     if where not in CORNERS]
+        corners = []
+        for corner in CORNERS:
+            if corner in places:
+                corners.append(cell(row, worst(row, places[corner])))
+            elif f'{corner} samples' in places:
+                samples = places[f'{corner} samples']
+                corners.append(f'{cell(row, worst(row, samples))}, worst of {len(samples)} mismatch samples')
+            else:
+                corners.append('')
+        elsewhere = [f'{cell(row, worst(row, found))} at {where}' for where, found in places.items()
+                     if where not in CORNERS and where not in [f'{corner} samples' for corner in CORNERS]]
         about = row.get('about', row['name'])
         lines += [f'   * - {about} (``{row["name"]}``)', f'     - {limit(row)}',
                   f'     - {row["figure"].split(".")[0]}', f'     - {source(config, row)}',
@@ -151,6 +164,7 @@ CALIBRATION = (
     ('resonance drift near the calibration temperature (%/C)', 'drift', ('drift_pct_per_c',), '{:+.4f}'),
     ('first 2 C step under 44 dB from the worst landing, warm / cool (C)', 'drift', ('fail_warm_c', 'fail_cool_c'),
      '{:+.0f} / {:+.0f}'),
+    ('supply current while converting the tone (mA)', 'tone', ('idd_ma',), '{:.3f}'),
 )
 
 
@@ -196,12 +210,18 @@ def calibration(build):
 
 
 def area(build):
-    """Standard cells and core area of calib, as calib_flow printed them."""
+    """Standard cells and core area of calib, as calib_flow printed them, and the drawn core's width
+    and height (um) from build/layout/size.txt, which doc/plot_layout.py writes."""
     figures = printed(build, 'calib_flow', 'tt')
     for name in ('cells', 'area_um2'):
         if name not in figures:
             raise ValueError(f'calib_flow printed no {name}')
-    return figures['cells'], figures['area_um2']
+    path = Path(build) / 'layout' / 'size.txt'
+    try:
+        width, height = (float(value) for value in path.read_text().split())
+    except (OSError, ValueError):
+        raise ValueError(f'{path}: no width and height of the drawn core; run doc/plot_layout.py') from None
+    return figures['cells'], figures['area_um2'], width, height
 
 
 def results(build):
@@ -221,13 +241,14 @@ def results(build):
             lines += ["The specification's rows:", '', *table(config, locked, figures), '']
         if own:
             lines += ["The project's own checks (design review):", '', *table(config, own, figures), '']
-    cells, microns = area(build)
+    cells, microns, width, height = area(build)
     lines += ['Calibration and loop at each corner', '~' * 35, '',
               'The slow hot and fast cold columns are the ss_cold and ff_hot runs at 125 C and -40 C. The',
               'model bench maps the loop from transistor runs on the extracted core; the drift bench takes',
               'the extracted core\'s AC resonance at each temperature step.', '', *calibration(build), '',
-              f'calib places as {cells:.0f} standard cells of sky130_fd_sc_hd in a core of {microns:,.0f} um2',
-              '(calib_flow).', '']
+              f'The drawn resonator core measures {width:.0f} x {height:.0f} um ({width * height / 1e6:.3f} mm2,',
+              f'build/layout/resonator.gds). calib places as {cells:.0f} standard cells of sky130_fd_sc_hd in a',
+              f'core of {microns:,.0f} um2 (calib_flow). The other blocks are schematics, not drawn.', '']
     return '\n'.join(lines)
 
 
@@ -247,10 +268,21 @@ def open_items(build):
     return '\n'.join(lines) + '\n'
 
 
+def section(page):
+    """A page's body under the datasheet's own heading: its comment and title dropped, and its
+    sections one level down."""
+    lines = page.splitlines()
+    titles = [k for k in range(1, len(lines)) if lines[k] and set(lines[k]) == {'='}]
+    if not titles:
+        raise ValueError('the long runs page has no title')
+    body = lines[titles[0] + 1:]
+    return '\n'.join('~' * len(line) if line and set(line) == {'-'} else line for line in body).strip('\n')
+
+
 def expand(source, build):
     """The source with each include line replaced by what it names."""
     parts = {'results.rst': lambda: results(build), 'open_items.rst': lambda: open_items(build),
-             'long_runs.rst': lambda: (ROOT / 'doc' / 'long_runs.rst').read_text()}
+             'long_runs.rst': lambda: section((ROOT / 'doc' / 'long_runs.rst').read_text())}
     lines = []
     for line in source.splitlines():
         if line.startswith('.. include:: '):

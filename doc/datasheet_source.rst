@@ -231,6 +231,11 @@ devices are silent in transient, so the noise is an estimate.
 
    SNDR against input level at tt (model, ``make levels``; doc/plots.py).
 
+The modulator is specified at -6 dBFS. At small inputs the 1-bit loop can hold one output level
+over a whole run, so that nothing of the input reaches the band: the model shows it at -35 dBFS and
+below in at least one of the 144 runs of each level, and the lowest SNDR falls far under the best
+from -10 dBFS down (long runs below; open item ``small_input_lock``).
+
 .. figure:: plots/resonance_codes.png
 
    Converting resonance against code for both ranges at each corner, with the searched code

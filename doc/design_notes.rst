@@ -760,11 +760,15 @@ Repeatable builds
    d3ecd2a and 44.32 dB in that of 3803806, with no change to any circuit between them. Magic's
    order follows its memory addresses, so ``make`` now runs Magic with address randomisation off
    (``setarch -R``), and ``layout/merge.py`` sorts the capacitors by their nets. Two clones built
-   from scratch that way gave the same netlist to the byte, and the model bench on it reads
-   46.41, 44.46 and 45.67 dB at tt, ss_cold and ff_hot and 45.20 and 45.28 dB at the slow hot
-   and fast cold crossings (a scratch signoff sim). The spread between the earlier builds is
-   the measure of how thin the ss_cold row is: the same loop read from 44.32 to 44.94 dB with
-   changes in the last digits of its capacitors.
+   from scratch that way in folders of the same length gave the same netlist to the byte, and
+   the model bench on it reads 46.41, 44.46 and 45.67 dB at tt, ss_cold and ff_hot and 45.20 and
+   45.28 dB at the slow hot and fast cold crossings (a scratch signoff sim). The clean-clone CI
+   run of e3af8be, in another folder and with another environment, extracted the same capacitors
+   in the same order but 12 of them differed in their last digit, and its model bench read
+   45.24 dB at ss_cold. The addresses, and so Magic's sums, still follow the folder and the
+   environment, so a build repeats only where both are the same. The spread between builds is the
+   measure of how thin the ss_cold row is: the same loop has read 44.32 to 45.24 dB with changes
+   in the last digits of its capacitors.
 
 Small inputs
    The long run of SNDR against input level at tt (``make levels``, model on the loop mapped from

@@ -1,4 +1,5 @@
-"""Writes doc/layout.png from build/layout/resonator.gds (run after make layout, with a Python that has klayout)."""
+"""Writes doc/layout.png and build/layout/size.txt (width and height in um) from build/layout/resonator.gds
+(run after make layout, with a Python that has klayout)."""
 import sys
 from pathlib import Path
 
@@ -21,6 +22,7 @@ def main(gds=ROOT / 'build/layout/resonator.gds', png=ROOT / 'doc/layout.png'):
     layout = db.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
+    (Path(gds).parent / 'size.txt').write_text(f'{box.width():.1f} {box.height():.1f}\n')
     print(f'{png}: {box.width():.1f} x {box.height():.1f} um')
 
 

@@ -82,3 +82,17 @@ def test_expand_rejects_an_unknown_include(tmp_path):
 
 def test_expand_keeps_plain_lines(tmp_path):
     assert datasheet.expand('Title\n=====\n\nText.\n', tmp_path) == 'Title\n=====\n\nText.\n'
+
+
+def test_mismatch_samples_gather_under_their_corner(tmp_path):
+    path = tmp_path / 'values.csv'
+    path.write_text('row,where,value,unit,netlist\npulse_first,tt sample 1,459.0,mV,configured\n'
+                    'pulse_first,tt sample 2,457.4,mV,configured\n')
+    assert datasheet.values(path) == {'pulse_first': {'tt samples': [459.0, 457.4]}}
+
+
+def test_a_page_goes_under_the_datasheet_heading():
+    page = '.. generated\n\nLong runs\n=========\n\nText.\n\nLevels\n------\n\nMore.\n'
+    assert datasheet.section(page) == 'Text.\n\nLevels\n~~~~~~\n\nMore.'
+    with pytest.raises(ValueError):
+        datasheet.section('no title\n')
