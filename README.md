@@ -80,7 +80,7 @@ search of the summing node's weights on the loops that the model bench maps at e
 `cells/summer.sch` holds 57, a difference inside the SNDR's spread between builds
 (doc/design_notes.rst, summing-node weights).
 
-The long runs and the datasheet are make targets outside CI. `make long` (about 30 minutes on three
+The long runs and the datasheet are make targets outside CI. `make long` (about 35 minutes on three
 cores) takes the converting AC resonance at every code at tt, ss_cold and ff_hot and at tt at -40
 and 125 C, the model's SNDR against input level at tt, and the calibration search over RC factors
 from 0.80 to 1.25 at the three temperatures, and records them with their failures in
