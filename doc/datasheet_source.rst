@@ -201,6 +201,24 @@ when the final code is 0 or 126 and its own count lies more than 7 counts from t
 of the coarsest end of the banks. When osc_en falls the modulator starts converting from the
 oscillation's state. The model's figures leave out the first 1024 samples of each run.
 
+Verification of the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+calib_bench runs rtl/calib.sv in Icarus beside a model oscillator whose frequency follows the code
+and range that calib drives, on the oscillator law of the search's own tests over RC factors from
+0.70 to 1.42 with the pulling, and compares the final range, code, count, cal_err and the clock at
+which done rises with model/search.py on the same law. Its cases also take each side of the range
+threshold and of one step past each end, resonances beyond both ends of both ranges, a dead
+oscillator, counts of 511 and 512, reset and start in mid-search, each override, and start after
+done and after an error. The model oscillator's phase restarts at each counting window, as the
+model's count assumes, so the counts agree exactly. calib_reset checks every output for an
+unknown after reset in Icarus, on the RTL and on the netlist that the stock flow synthesised, with
+the kit's cell models. calib_flow places and routes calib with the stock OpenROAD flow and times
+the routed block at each corner alone with a 5% derate on cells and wires, on the flow's own
+nominal extraction. The corners are the kit's hd Liberty at ss, 100 C, 1.60 V and at ff, -40 C,
+1.95 V: the kit has no hd Liberty above 100 C, so the slack at 125 C is not computed. The
+figures are in the results (rows logic_bench, logic_reset and flow_*).
+
 Recalibration
 ~~~~~~~~~~~~~
 
