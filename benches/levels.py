@@ -1,8 +1,6 @@
 import csv
-import json
 import os
 import sys
-from dataclasses import asdict
 from multiprocessing import Pool
 from pathlib import Path
 
@@ -13,7 +11,7 @@ os.environ.setdefault('OPENBLAS_NUM_THREADS', '1')
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import mapped, mapping, spice, trim  # noqa: E402
+from model import mapped, spice  # noqa: E402
 
 LEVELS_DBFS = tuple(range(-60, 1, 5))
 WORKERS = 3
@@ -93,15 +91,8 @@ def verdict(figures, row=SNDR_ROW):
 
 def main():
     corner = spice.Corner()
-    found = trim.search(corner)
+    found, measured, fitted = mapped.at_corner(corner)
     rng, code = found['rng'], found['code']
-    measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
-    fitted = mapped.parameters(measured, rng, code, corner.vdd)
-
-    # the mapped loop, read by the coefficient search
-    (corner.folder / 'loop.json').write_text(json.dumps(
-        {'corner': corner.name, 'range': rng, 'code': code, 'noise_rms': measured.noise_rms,
-         'parameters': asdict(fitted)}, indent=1))
 
     with Pool(WORKERS) as pool:
         rows = pool.map(at_level, [(fitted, measured.noise_rms, level) for level in LEVELS_DBFS])

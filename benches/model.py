@@ -1,28 +1,19 @@
-import json
 import sys
-from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import circuit, loopfilter, mapped, mapping, spice, trim  # noqa: E402
+from model import circuit, loopfilter, mapped, spice  # noqa: E402
 
 
 def main():
     corner = spice.Corner()
-    found = trim.search(corner)
+    found, measured, fitted = mapped.at_corner(corner)
     rng, code = found['rng'], found['code']
-    measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
-    fitted = mapped.parameters(measured, rng, code, corner.vdd)
     figures = mapped.figures(fitted, measured.noise_rms)
     start = loopfilter.design(rng, code, vdd=corner.vdd)
     scale = loopfilter.input_scale(fitted, measured.resonance_frequency, measured.resonance_response)
-
-    # the mapped loop, read by the coefficient search
-    (corner.folder / 'loop.json').write_text(json.dumps(
-        {'corner': corner.name, 'range': rng, 'code': code, 'noise_rms': measured.noise_rms,
-         'parameters': asdict(fitted)}, indent=1))
 
     # where each parameter came from
     print(f'simulated here: search range {rng} code {code}, pulling {found["pulling"] * 100:.3f} %')

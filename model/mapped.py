@@ -1,6 +1,9 @@
+import json
+from dataclasses import asdict
+
 import numpy as np
 
-from . import circuit, loop, loopfilter, margin, noise, spectrum
+from . import circuit, loop, loopfilter, mapping, margin, noise, spectrum, trim
 
 SAMPLES = 2 ** 16
 SETTLE = 1024
@@ -32,6 +35,20 @@ def parameters(measured, rng, code, vdd):
                               ugf_2=measured.amplifier_unity[1], delay_rise=rise, delay_fall=fall,
                               dac_skew=(positive + negative) / (positive - negative))
     return loopfilter.fit(start, measured.resonance_frequency, measured.resonance, measured.damping)
+
+
+def at_corner(corner):
+    """The calibration search at the corner, the transistor runs at its code and the loop fitted to
+    them; the loop is also written to loop.json in the corner's folder, for the weight search and the
+    datasheet's plots."""
+    found = trim.search(corner)
+    rng, code = found['rng'], found['code']
+    measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
+    fitted = parameters(measured, rng, code, corner.vdd)
+    (corner.folder / 'loop.json').write_text(json.dumps(
+        {'corner': corner.name, 'range': rng, 'code': code, 'noise_rms': measured.noise_rms,
+         'parameters': asdict(fitted)}, indent=1))
+    return found, measured, fitted
 
 
 def pulse_error(fitted, measured):
