@@ -34,7 +34,7 @@ project's own checks at every corner with its limit, bench and source (model, sc
 extracted), the calibration and the loop at each corner, the long runs, plots, the layout and the
 open items. `make datasheet` writes it from the last `make signoff` run and `make long`, and names
 that run at its head. The table below gives the worst figure over the corners of the clean-clone
-runs of `.ci/run` on commits e3af8be and c9fe440, which built the same netlists and read the same
+runs of `.ci/run` on commits e3af8be, c9fe440 and 9547631, which built the same netlists and read the same
 figures (tt at 1.8 V and 27 C; ss_cold at ss, 1.62 V,
 -40 C, resistors and capacitors high; ff_hot at ff, 1.98 V, 125 C, low; the model also at the slow
 hot and fast cold crossings, the amp_swing rows at 1.62 V and -40 C). The resonator core is drawn
