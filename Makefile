@@ -1,4 +1,4 @@
-CELLS := ota capbank oscnet dac summer comparator timing bias
+CELLS := ota capbank oscnet dac summer summer4 link comparator timing bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := ota capbank oscnet
 CONFIG := signoff/nitro_notch.toml
