@@ -89,7 +89,7 @@ clean:
 # benches use up to three processes), and make long records every outcome in doc/long_runs.rst
 LONG := build/long
 
-.PHONY: laws levels calsweep long
+.PHONY: laws levels calsweep edges long
 
 # the converting AC law at every code: tt, ss_cold and ff_hot, then tt at -40 and 125 C. signoff
 # empties --out first, so the two sweeps take two folders
@@ -106,6 +106,17 @@ levels: netlist extract
 	signoff sim $(CONFIG) levels -j 1 --corner tt --out $(LONG)/levels > $(LONG)/levels.log 2>&1; \
 	status=$$?; cat $(LONG)/levels.log; exit $$status
 
+# a tone at fs/4 and 25 kHz either side, at tt and ss_cold, each with the model on the same stimulus
+EDGE_BENCHES := tone_below tone tone_above
+
+edges: netlist extract
+	@mkdir -p $(LONG)/edges
+	status=0; for bench in $(EDGE_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench -j 2 --corner tt,ss_cold --out $(LONG)/edges/$$bench > $(LONG)/edges_$$bench.log 2>&1 \
+	        || status=1; \
+	    cat $(LONG)/edges_$$bench.log; \
+	done; exit $$status
+
 # the sweep needs only the three runs at tt, so make long runs it even when a law run at another
 # corner has failed
 SWEEP = rm -f $(LONG)/calsweep.csv; \
@@ -121,7 +132,7 @@ long:
 	@mkdir -p $(LONG)
 	{ git rev-parse --short HEAD; test -z "$$(git status --porcelain)" && echo clean || echo modified; \
 	  date -u +%Y-%m-%d; } > $(LONG)/run.txt
-	$(MAKE) -j1 -k laws levels; echo $$? > $(LONG)/runs.status
+	$(MAKE) -j1 -k laws levels edges; echo $$? > $(LONG)/runs.status
 	( $(SWEEP) ); echo $$? > $(LONG)/sweep.status
 	$(PYTHON) doc/long_runs.py
 	test "$$(cat $(LONG)/runs.status)" -eq 0 && test "$$(cat $(LONG)/sweep.status)" -eq 0

@@ -11,9 +11,14 @@ CYCLES = 256
 KEPT = 240
 LEVEL = mapped.LEVEL
 FULL_SCALE = mapped.FULL_SCALE
+TONE = 2e6
+# each drive's inverter is low for a one on its p side
+DRIVES = {'xmod.xdac.drive_p': True, 'xmod.xdac.drive_n': False, 'xmod.xsum.drive_p': True,
+          'xmod.xsum.drive_n': False}
+FIRST_CHECKED = 2
 
 
-def body(corner, rng, code):
+def body(corner, rng, code, frequency=TONE):
     period = 1 / FS
     amplitude = LEVEL * FULL_SCALE * corner.vdd / 2
     half = corner.vdd / 2
@@ -23,8 +28,8 @@ vdda vdda 0 {corner.vdd}
 vddd vddd 0 {corner.vddd}
 vclock clocksource 0 pulse(0 {corner.vddd} 0 0.5n 0.5n {period / 2 - 0.5e-9} {period})
 rclock clocksource clk 100
-vsrcp sigp 0 sin({half} {amplitude} 2meg)
-vsrcn sign 0 sin({half} {-amplitude} 2meg)
+vsrcp sigp 0 sin({half} {amplitude} {frequency})
+vsrcn sign 0 sin({half} {-amplitude} {frequency})
 rsp sigp inp 1k
 rsn sign inn 1k
 vosc osc_en 0 0
@@ -35,23 +40,41 @@ xnext dout 0 0 vddd vddd doutb sky130_fd_sc_hd__inv_1
 """
 
 
+def check_drives(corner, time, data, instants, bits):
+    """The bench fails where a DAC drive does not follow the retimed bit at a sample."""
+    drives = {name: (iq.bits_from_waveform(time, data[:, 2 * k + 1], instants, corner.vdd), inverted)
+              for k, (name, inverted) in enumerate(DRIVES.items(), start=3)}
+    found = iq.drive_mismatch(bits, drives)
+    if found is not None:
+        index, name = found
+        raise spice.SimulationError(f'{name} does not follow the retimed bit at {instants[index] * 1e9:.1f} ns '
+                                    f'(bit {bits[index]}): a flip-flop missed its data')
+
+
 def main():
+    frequency = float(sys.argv[1]) if len(sys.argv) > 1 else TONE
     corner = spice.Corner()
     found = trim.search(corner)
     rng, code = found['rng'], found['code']
     period = 1 / FS
     stop = CYCLES * period
-    control = (f'save v(dout) i(vdda) i(vddd)\n'
+    probes = ' '.join(f'v({name})' for name in DRIVES)
+    # trapezoidal ringing over 4 ns steps once flipped a flip-flop whose clock was idle (doc/design_notes.rst)
+    control = (f'save v(dout) i(vdda) i(vddd) {probes}\n'
+               f'option method=gear\n'
                f'tran 0.2n {stop} 0 4n\n'
-               f'wrdata tone.txt v(dout) i(vdda) i(vddd)')
-    deck = spice.deck('nitro-notch modulator converting a 2 MHz tone', corner, body(corner, rng, code), control,
-                      includes=('spice/modulator.spice',))
+               f'wrdata tone.txt v(dout) i(vdda) i(vddd) {probes}')
+    deck = spice.deck('nitro-notch modulator converting a 2 MHz tone', corner, body(corner, rng, code, frequency),
+                      control, includes=('spice/modulator.spice',))
     spice.run(deck, corner.folder / 'tone', 'tone')
-    data = spice.read_columns(corner.folder / 'tone' / 'tone.txt', columns=6)
+    data = spice.read_columns(corner.folder / 'tone' / 'tone.txt', columns=2 * (3 + len(DRIVES)))
     time, dout = data[:, 0], data[:, 1]
-    instants = (np.arange(CYCLES - KEPT, CYCLES) + 0.02) * period
-    bits = iq.bits_from_waveform(time, dout, instants, corner.vddd)
-    amplitude = iq.iq_amplitude(bits)
+    checked = (np.arange(FIRST_CHECKED, CYCLES) + 0.02) * period
+    every = iq.bits_from_waveform(time, dout, checked, corner.vddd)
+    check_drives(corner, time, data, checked, every)
+    bits = every[CYCLES - KEPT - FIRST_CHECKED:]
+    ratio = frequency / FS
+    amplitude = iq.tone_amplitude(bits, ratio, first=CYCLES - KEPT)
     settled = time >= (CYCLES - KEPT) * period
     current = -(np.trapezoid(data[settled, 3] + data[settled, 5], time[settled]) /
                 (time[settled][-1] - time[settled][0]))
@@ -59,9 +82,9 @@ def main():
     # the model on the same stimulus, from this bench's own runs at this corner
     measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
     fitted = mapped.parameters(measured, rng, code, corner.vdd)
-    modelled = mapped.tone(fitted, measured.noise_rms, 2e6, LEVEL * FULL_SCALE * corner.vdd, -np.pi / 2, KEPT,
+    modelled = mapped.tone(fitted, measured.noise_rms, frequency, LEVEL * FULL_SCALE * corner.vdd, -np.pi / 2, KEPT,
                            CYCLES - KEPT)
-    model_amplitude = iq.iq_amplitude((modelled + 1) // 2)
+    model_amplitude = iq.tone_amplitude((modelled + 1) // 2, ratio, first=CYCLES - KEPT)
 
     print(f'gain_db = {20 * np.log10(amplitude / LEVEL):.3f}')
     print(f'model_diff_db = {20 * np.log10(model_amplitude / amplitude):.3f}')

@@ -545,8 +545,21 @@ Flip-flop capture in the DAC delay run
    second flip-flop miss its data at ff_hot: both DAC sides then sat at the same level and the
    bench stopped on 155 zero crossings. With steps of 0.02 ns the same deck captured it
    (scratch run); the deck now steps at up to 0.05 ns, and the run reads 0.38 / 0.37 ns at ff_hot.
-   The tone bench, which runs the same cells with steps up to 4 ns, records dout alone, so it was
-   not checked for such a miss.
+   The tone bench, which runs the same cells with steps up to 4 ns, recorded dout alone, so it was
+   not checked for such a miss. It now also records both DACs' drive nodes and fails where one of
+   them does not follow the retimed bit at a sample (``model/iq.py``, ``drive_mismatch``).
+
+Flip-flop state lost in the tone runs
+   With that check, the tone bench at ss_cold failed at 2.025 and 1.975 MHz (signoff sim of
+   tone_above and tone_below on the extracted core, commit f6eb8a2 with the check added): at one
+   sample both drive nodes of the feedback DAC sat low. The first 1.6 us of the same deck, rerun
+   with every flip-flop node saved (scratch run), showed the cause. The comparator's new decision
+   reached F1's input 2.7 ns after the rising edge, while F1's clock was idle, and F1's output
+   followed it, with the even-odd ringing of the trapezoidal rule over 4 ns steps visible on every
+   node. The same deck with steps up to 1 ns (58 s) or with Gear's method at 4 ns (37 s, against 41 s)
+   held F1's state, and both DAC sides followed the bit at every sample. It is a fault of the
+   integration, not of the circuit, so the tone benches integrate with Gear's method
+   (``option method=gear``).
 
 Thermal noise when hot
    The model bench's .noise, referred to the input through the simulated input path, gives

@@ -2,12 +2,12 @@ Design review
 =============
 
 The architecture was reviewed twice before design work, once more after the first cut (the five
-rows before the last seven), and once more before the loop model was built (the last seven rows),
-each time by reviewers who had no part in it and who were given only the specification, the plan
-and, the last two times, the measured design. They worked concrete cases by reading and
-arithmetic, the last time with a small ideal loop in numpy. Every finding below was taken into
-the design, or is listed as open in ``signoff/pending``. The last column names the test or run
-that covers it.
+rows before the last twelve), once more before the loop model was built (the seven rows after
+them), and once more before the fourth-order mode was built (the last five rows), each time by
+reviewers who had no part in it and who were given only the specification, the plan and, the
+last three times, the measured design. They worked concrete cases by reading and arithmetic, the
+last two times with a small ideal loop in numpy. Every finding below was taken into the design,
+or is listed as open in ``signoff/pending``. The last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,45 @@ that covers it.
        has sinc^2 = 0.81 of its density at fs/4.
      - ``tests/test_noise.py`` (known answers, a simulated held sequence, a factor of 2 fails);
        ``noise_nv_rthz`` from the model bench.
+   * - The first resonator's outputs are set by the input and the DAC alone, which mode 2 fixes, so
+       no weight after them can lower them: with the prototype (1 + z^-2)^2 every exact realisation
+       puts v1 or v2 at 1.22 to 1.66 V differential peak at 1.62 V, over the 1.12 V budget.
+     - serious
+     - Prototype with poles, (1 + z^-2)^2 / (1 + 0.2 z^-2)^2, with every output's peak at -6 dBFS
+       a constraint of the synthesis (``model/synthesis.py``).
+     - ``tests/test_synthesis.py``; row ``swing4`` (tone4, v1 to v4 over the last 240 cycles, at
+       tt).
+   * - The second core's own input gates do not isolate it in mode 2: they sit in the middle of
+       its Rin, and the osc_en that opens them closes its input shunt, so v1 would see about
+       55 kohm to vcm each side, 0.72 of R2's conductance, against 1.2 dB of gain margin at ff_hot.
+     - serious
+     - A switch at the v1 end of the second core's input path (``cells/link.sch``), open in mode 2
+       and while the second core is trimmed; amp_loop and amp_swing load v1 with it, open, as the
+       modulator does.
+     - Rows ``amp1_gain``, ``swing_low`` and ``swing_high`` at every corner with the open switch on
+       v1; every mode-2 row of the modulator with the second core present.
+   * - While one core is trimmed, the other, left live with its DAC frozen and its input
+       connected, gains 26 to 39 times an in-band input at tt and grows with a 100 us time
+       constant at ss_cold, so over a 2.72 ms trim it clips and reaches the count through a
+       summing branch and through the second core's input path.
+     - serious
+     - The core not being trimmed is quiet: its bias is off (off1, off2), its input gates (first
+       core) or its input switch (second core) are open, the second core's branches are off, and
+       both DACs are frozen during either trim.
+     - Rows ``resonance2`` and ``injection2`` (osc_trim2: the second core oscillating in the
+       modulator with the first quiet, without and with a -6 dBFS 2.01 MHz input at the pins).
+   * - Power-down cannot reach 1 uA as first planned: the vcm divider draws 6 uA, a DAC side held
+       at vdda pushes 3 uA into the input's common mode, and a running clock keeps the comparator
+       and the flip-flops switching.
+     - serious
+     - pd opens the divider and the start-up pull-up, holds every DAC and direct-DAC side low, and
+       gates the clock into the comparator and the flip-flops.
+     - Rows ``pd_current`` (supply with pd high and the clock running, from a transient) and
+       ``pd_restart`` (bias settled after pd falls), at tt.
+   * - One mode-4 tone run on transistors takes about twice the mode-2 run, one transient that
+       the cores cannot split, so CI would pass 35 minutes with it at three corners; 128 cycles
+       would spread the gain over start phase.
+     - serious (budget)
+     - tone4 runs 256 cycles at tt alone in CI; ss_cold and ff_hot follow as a make target,
+       recorded with their failures.
+     - Clean-clone CI time in the design notes.

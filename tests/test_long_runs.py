@@ -45,6 +45,13 @@ def record(tmp_path, monkeypatch):
     levels.write([(-10, low, ''), (-5, good, ''), (0, None, 'stuck')], level / 'levels.csv')
     (level / 'command.log').write_text('level 0 dBFS failed: bitstream column 3 is stuck at one level\n')
 
+    edge = tmp_path / 'edges' / 'tone_above' / 'spec' / 'tone_above' / 'ss_cold'
+    run_folder(edge)
+    (edge / 'command.log').write_text('gain_db = -0.512\nmodel_diff_db = -0.700\nmodel_gain_db = -1.212\n')
+    broken = tmp_path / 'edges' / 'tone' / 'spec' / 'tone' / 'tt'
+    run_folder(broken)
+    (broken / 'command.log').write_text('gain_db = -0.2\nmodel.spice.SimulationError: tone: ngspice exit 1\n')
+
     calsweep.write([(27.0, 1.0, 1, 17, 0.05, 17, False), (27.0, 0.8, 0, 0, 1.5, 0, True)], tmp_path / 'calsweep.csv')
     long_runs.main()
     return (tmp_path / 'long_runs.rst').read_text()
@@ -70,3 +77,14 @@ def test_levels_mark_the_row_at_each_level(record):
 
 def test_calsweep_gives_the_worst_and_the_cal_err_factors(record):
     assert '     - +0.050' in record and '     - +1.500' in record and '     - 0.8000' in record
+
+
+def test_edges_give_figures_failures_and_missing_runs(record):
+    lines = record.splitlines()
+    start = lines.index('   * - fs/4 + 25 kHz', lines.index('Gain across the band'))
+    assert lines[start:start + 7] == ['   * - fs/4 + 25 kHz', '     - tt', '     - no run folder', '     -', '     -',
+                                      '     -', '   * - fs/4 + 25 kHz']
+    assert lines[start + 8:start + 11] == ['     - -0.512', '     - -1.212', '     - -0.700']
+    assert lines[lines.index('   * - fs/4', start - 20) + 2] == '     - run failed'
+    assert 'ngspice exit 1' in record
+    assert record.count('no run folder') == 4
