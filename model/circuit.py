@@ -25,6 +25,12 @@ R_A = 8 * UNIT
 R_D = 57 * UNIT
 # the exact coefficients (a = 1.111, T3 = 0.5); 57 units keep the SNDR with more modulus margin
 R_D_EXACT = 51 * UNIT
+# mode 4: res2's input, its switch (transmission gates at tt, provisional) and the branches of summer4
+R_LINK = 300.0
+R_INPUT2 = R_INPUT
+R_B = 80 * UNIT
+R_C = 12 * UNIT
+
 # comparator input pair (lvt, 12 um2 a side) and 15 fF of wire: about 3.7 ns with Ra || Rd
 C_SUM = 85e-15
 

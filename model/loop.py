@@ -1,10 +1,26 @@
 import numpy as np
 from scipy.linalg import expm
 
-from . import circuit, loopfilter
+from . import circuit, loopfilter, loopfilter4
 
 PERIOD = circuit.PERIOD
 IDEAL = np.array([1.0, 0.0, -1.0, 0.0, 1.0])
+
+
+def loop_filter(parameters):
+    """A, B and the sum's row of the loop filter of either mode."""
+    if isinstance(parameters, loopfilter4.Parameters4):
+        a, b, c, _ = loopfilter4.state_space(parameters)
+        return a, b, c[loopfilter4.OUTPUTS.index('sum')]
+    a, b, c, _ = loopfilter.state_space(parameters)
+    return a, b, c[loopfilter.OUTPUTS.index('sum')]
+
+
+def integrator_rows(parameters):
+    """Each integrator output's row over the loop filter's states, by name."""
+    states = loopfilter4.STATES if isinstance(parameters, loopfilter4.Parameters4) else loopfilter.STATES
+    names = [name for name in states if name.startswith('v')]
+    return names, np.eye(len(states))[[states.index(name) for name in names]]
 
 
 def hold(a, b, step):
@@ -43,7 +59,7 @@ def discretise(parameters, duty):
     The DAC column drives the feedback and direct DACs together, with vdd per unit bit. Columns
     of early and shift are per column; phi, held (the whole period at one level), noise (the
     source held over a period) and the sum's row are shared."""
-    a, b, c, _ = loopfilter.state_space(parameters)
+    a, b, total = loop_filter(parameters)
     dac = (b[:, 1] + b[:, 2]) * parameters.vdd
     phi, held = hold(a, dac, PERIOD)
     noise = hold(a, b[:, 0], PERIOD)[1]
@@ -56,7 +72,7 @@ def discretise(parameters, duty):
         early[name] = np.column_stack([part[1] for part in parts])
         shift[name] = np.column_stack([part[3] for part in parts])
     return {'a': a, 'b': b, 'phi': phi, 'held': held, 'noise': noise, 'early': early, 'shift': shift,
-            'sum': c[loopfilter.OUTPUTS.index('sum')]}
+            'sum': total}
 
 
 def one_bit_response(parameters, duty):
@@ -127,14 +143,16 @@ def _scalar(name, value, low=0.0):
 
 
 def simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jitter_rms, noise_sigma,
-             seed, settle):
+             seed, settle, watch=None):
     """Bits (+-1, int8) and the sampled sum (V) of the 1-bit loop, samples x columns after settle.
 
     Each column is one run: a sine of its own frequency (Hz) and phase (rad) at amplitude (V,
     differential peak at the source), its own duty and comparator offset (V). The filter starts
     at rest with both DAC levels at zero. Noise is a seeded level held over each period at the
     source, noise_sigma volts rms; jitter moves each falling clock edge that times the DAC by a
-    seeded normal step of jitter_rms seconds, taken to first order in the step."""
+    seeded normal step of jitter_rms seconds, taken to first order in the step. watch, when given,
+    is called at each kept sample n with the carried state, and the DAC levels before and after
+    the period's edge."""
     if not isinstance(samples, (int, np.integer)) or samples <= 0:
         raise ValueError(f'samples must be a positive count: {samples!r}')
     if not isinstance(settle, (int, np.integer)) or settle < 0:
@@ -176,6 +194,8 @@ def simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jit
         if n >= settle:
             bits[n - settle] = bit
             sums[n - settle] = sampled
+            if watch is not None:
+                watch(n, state, old, new)
 
         # one period, the DAC split at its edge
         change = old - new
@@ -189,3 +209,53 @@ def simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jit
             state += noise * rng.normal(0, noise_sigma, columns)
         old, new = new, bit
     return bits, sums
+
+
+SWING_STEPS = 16
+
+
+def swing(parameters, samples, frequency, amplitude, phase, duty, offset, jitter_rms, noise_sigma, seed,
+          settle, steps=SWING_STEPS):
+    """Bits, as simulate gives them, and each integrator output's peak |v| (V, differential) over
+    the kept periods, outputs x columns, with the outputs' names.
+
+    Between samples the outputs are taken at steps instants a period, from the state at the
+    sample with the DAC's mean edge (rising and falling delays averaged) and neither jitter nor
+    noise inside the period: they move the peak far less than a millivolt."""
+    names, rows = integrator_rows(parameters)
+    a, b, _ = loop_filter(parameters)
+    dac = (b[:, 1] + b[:, 2]) * parameters.vdd
+    duty = np.asarray(duty, dtype=float)
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    if duty.ndim != 1 or omega.shape != duty.shape:
+        raise ValueError('swing needs one duty and one frequency a column')
+    steady = np.stack([np.linalg.solve(1j * w * np.eye(len(a)) - a, b[:, 0]) for w in omega], axis=1)
+    steady = steady * amplitude * np.exp(1j * np.asarray(phase, dtype=float))
+
+    instants = np.arange(steps) * PERIOD / steps
+    edge = 0.5 * sum(edges(parameters, duty))
+    free = np.vstack([rows @ hold(a, dac, t)[0] for t in instants])
+    before = np.zeros((steps * len(rows), len(duty)))
+    after = np.zeros_like(before)
+    for column, at in enumerate(edge):
+        for k, t in enumerate(instants):
+            part = slice(k * len(rows), (k + 1) * len(rows))
+            if t <= at:
+                before[part, column] = rows @ hold(a, dac, t)[1]
+            else:
+                phi, charge = hold(a, dac, at)
+                later, late = hold(a, dac, t - at)
+                before[part, column] = rows @ later @ charge
+                after[part, column] = rows @ late
+    sine = np.vstack([rows @ (steady * np.exp(1j * omega * t)) for t in instants])
+    peak = np.zeros((len(rows), len(duty)))
+    skew = parameters.dac_skew
+
+    def watch(n, state, old, new):
+        outputs = free @ state + before * (old + skew) + after * (new + skew) + \
+            (sine * np.exp(1j * omega * PERIOD * n)).real
+        np.maximum(peak, np.abs(outputs).reshape(steps, len(rows), -1).max(axis=0), out=peak)
+
+    bits, _ = simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jitter_rms, noise_sigma,
+                       seed, settle, watch)
+    return bits, peak, names
