@@ -216,8 +216,8 @@ SWING_STEPS = 16
 
 def swing(parameters, samples, frequency, amplitude, phase, duty, offset, jitter_rms, noise_sigma, seed,
           settle, steps=SWING_STEPS):
-    """Bits, as simulate gives them, and each integrator output's peak |v| (V, differential) over
-    the kept periods, outputs x columns, with the outputs' names.
+    """Bits and sums, as simulate gives them, and each integrator output's peak |v| (V,
+    differential) over the kept periods, outputs x columns, with the outputs' names.
 
     Between samples the outputs are taken at steps instants a period, from the state at the
     sample with the DAC's mean edge (rising and falling delays averaged) and neither jitter nor
@@ -243,7 +243,7 @@ def swing(parameters, samples, frequency, amplitude, phase, duty, offset, jitter
             if t <= at:
                 before[part, column] = rows @ hold(a, dac, t)[1]
             else:
-                phi, charge = hold(a, dac, at)
+                _, charge = hold(a, dac, at)
                 later, late = hold(a, dac, t - at)
                 before[part, column] = rows @ later @ charge
                 after[part, column] = rows @ late
@@ -256,6 +256,6 @@ def swing(parameters, samples, frequency, amplitude, phase, duty, offset, jitter
             (sine * np.exp(1j * omega * PERIOD * n)).real
         np.maximum(peak, np.abs(outputs).reshape(steps, len(rows), -1).max(axis=0), out=peak)
 
-    bits, _ = simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jitter_rms, noise_sigma,
-                       seed, settle, watch)
-    return bits, peak, names
+    bits, sums = simulate(parameters, samples, frequency, amplitude, phase, duty, offset, jitter_rms, noise_sigma,
+                          seed, settle, watch)
+    return bits, sums, peak, names

@@ -158,19 +158,20 @@ def source_lines(corner):
     return f'vsrcp sigp 0 dc {half}', f'vsrcn sign 0 dc {half}'
 
 
-def resonator(corner, rng, code, folder):
-    centre = resonance.Law(corner, folder / 'resonance')(rng, code)
-    centre, inverse_q = resonance.fine(corner, rng, code, centre, folder / 'damping')
+def resonator(corner, rng, code, folder, surroundings=resonance.converter_body):
+    centre = resonance.Law(corner, folder / 'resonance', surroundings=surroundings)(rng, code)
+    centre, inverse_q = resonance.fine(corner, rng, code, centre, folder / 'damping',
+                                         surroundings=surroundings)
     data = spice.read_columns(folder / 'damping' / 'fine.txt', columns=3)
     frequency, (response,) = complex_columns(data, 1)
     return float(centre), float(inverse_q), frequency, response
 
 
-def amplifiers(corner, rng, code, folder):
+def amplifiers(corner, rng, code, folder, surroundings=resonance.converter_body):
     """DC gain (V/V) and unity-gain frequency (Hz) of both amplifiers in place, each driven at its
     own virtual ground through 200 kohm."""
     half = corner.vdd / 2
-    body = resonance.converter_body(corner, rng, code, sources=source_lines(corner)) + f"""
+    body = surroundings(corner, rng, code, sources=source_lines(corner)) + f"""
 vmid mid 0 {half}
 vkp kp mid dc 0 ac 0.5
 vkn kn mid dc 0 ac 0.5 180
@@ -346,3 +347,27 @@ def measure(corner, rng, code, folder):
                    dac_delay=dac_delay, direct_delay=direct_delay, input_frequency=frequency,
                    input_response=response, noise_output=output, noise_input=referred,
                    noise_rms=noise.in_band_density(frequency, output, response))
+
+
+@dataclass
+class Second:
+    """Transistor figures of res2 at its range and code in its own surroundings, res1 quiet: the
+    converting resonance (its first output over the source standing for v1) and both amplifiers
+    in place, in SI units."""
+    resonance: float
+    damping: float
+    resonance_frequency: np.ndarray
+    resonance_response: np.ndarray
+    amplifier_gain: np.ndarray
+    amplifier_unity: np.ndarray
+
+
+def measure_second(corner, rng, code, folder):
+    """res2's transistor figures at range rng and code, from runs in folder; any failure raises."""
+    if rng not in (0, 1):
+        raise ValueError(f'range {rng} is neither 0 nor 1')
+    folder = Path(folder)
+    centre, inverse_q, frequency, response = resonator(corner, rng, code, folder, resonance.second_body)
+    gain, unity = amplifiers(corner, rng, code, folder / 'amplifiers', resonance.second_body)
+    return Second(resonance=centre, damping=inverse_q, resonance_frequency=frequency, resonance_response=response,
+                  amplifier_gain=gain, amplifier_unity=unity)

@@ -33,11 +33,12 @@ def frequency(time, signal, start, cycles=16, amplitude=0.05):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def transient(corner, rng, code, folder, name, stop=20e-6, start=6e-6, sources=None):
+def transient(corner, rng, code, folder, name, stop=20e-6, start=6e-6, sources=None,
+              surroundings=resonance.converter_body):
     """Frequency of the resonator in oscillator mode at range and code, from a kick at power-on (Hz)."""
     half = corner.vdd / 2
     sources = sources or (f'vsrcp sigp 0 dc {half}', f'vsrcn sign 0 dc {half}')
-    body = resonance.converter_body(corner, rng, code, osc_en=corner.vdd, sources=sources)
+    body = surroundings(corner, rng, code, osc_en=corner.vdd, sources=sources)
     # devices are silent in transient, so a short charge on the first virtual ground starts it
     body += 'ikick vg1p 0 pwl(0 0 20n 0 30n 1u 130n 1u 140n 0)\n'
     control = f'save v(v1p) v(v1n)\ntran 1n {stop} 0 2n\nwrdata {name}.txt v(v1p,v1n)'

@@ -50,6 +50,41 @@ vclk clkc 0 0
 """
 
 
+def second_body(corner, rng, code, osc_en=0.0, sources=None, dac=None):
+    """res2 as it converts in mode 4, res1 quiet, in the core's own port names (its first integrator's
+    output is v1 here): a low-impedance source standing for res1's v1 drives its input through the
+    link, no DAC reaches its first virtual ground, and Rc loads its first output into the summing
+    node through summer4 with Rb off.
+
+    sources drive the nets sigp and sign (res1's v1); by default a differential AC stimulus about
+    vdd/2. The link opens while osc_en is high, as it does while res2 is trimmed."""
+    if dac is not None:
+        raise ValueError('res2 has no DAC')
+    half = corner.vdd / 2
+    sources = sources or (f'vsrcp sigp 0 dc {half} ac 0.5', f'vsrcn sign 0 dc {half} ac 0.5 180')
+    link = 0.0 if osc_en else corner.vdd
+    return f"""
+vdda vdda 0 {corner.vdd}
+{sources[0]}
+{sources[1]}
+vlink link_on 0 {link}
+xlink sigp sign inp inn link_on vdda 0 link
+vosc osc_en 0 {osc_en}
+{bit_sources(corner, rng, code)}
+xbias ib1 ib2 ib3 vcm vdda 0 bias
+xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en rng
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
+vonb onb 0 0
+vonc onc 0 {corner.vdd}
+xsum4 vcm vcm v1p v1n sump sumn onb onc vdda 0 summer4
+vdp dp 0 {corner.vdd}
+vdn dn 0 0
+xsum vcm vcm dp dn sump sumn vdda 0 summer
+xload sumn sump clkc cmpp cmpn vdda 0 comparator
+vclk clkc 0 0
+"""
+
+
 def peak(frequency, magnitude):
     """Frequency of the largest magnitude.
 
@@ -94,10 +129,11 @@ def damping(frequency, real, imaginary):
 class Law:
     """AC resonance of the resonator in conversion mode at (range, code) (Hz), simulated when first asked."""
 
-    def __init__(self, corner, folder=None, sweep=SWEEP):
+    def __init__(self, corner, folder=None, sweep=SWEEP, surroundings=converter_body):
         self.corner = corner
         self.folder = folder or corner.folder / 'resonance'
         self.sweep = sweep
+        self.surroundings = surroundings
         self.found = {}
 
     def __call__(self, rng, code):
@@ -105,7 +141,7 @@ class Law:
             start, stop, points = self.sweep
             name = f'range{rng}_code{code}'
             deck = spice.deck('nitro-notch resonator AC resonance', self.corner,
-                              converter_body(self.corner, rng, code),
+                              self.surroundings(self.corner, rng, code),
                               f'ac lin {points} {start} {stop}\nwrdata {name}.txt vm(v1p,v1n)')
             spice.run(deck, self.folder, name)
             data = spice.read_columns(self.folder / f'{name}.txt')
@@ -113,7 +149,7 @@ class Law:
         return self.found[rng, code]
 
 
-def fine(corner, rng, code, centre, folder=None, temperature=None):
+def fine(corner, rng, code, centre, folder=None, temperature=None, surroundings=converter_body):
     """Resonance and signed damping at one range and code, from a fine sweep about centre.
 
     temperature (C), when given, replaces the header's .temp for this run."""
@@ -125,7 +161,7 @@ def fine(corner, rng, code, centre, folder=None, temperature=None):
         # 40.206 kohm at 27 C and 41.343 kohm at 77 C this way, as tc1 and tc2 together give
         control = f'option temp={temperature:.6g}\n' + control
     deck = spice.deck('nitro-notch resonator damping at the searched code', corner,
-                      converter_body(corner, rng, code), control)
+                      surroundings(corner, rng, code), control)
     spice.run(deck, folder, 'fine')
     data = spice.read_columns(folder / 'fine.txt', columns=3)
     return damping(data[:, 0], data[:, 1], data[:, 2])

@@ -7,7 +7,6 @@ normalised units (fs = 1, w0 = pi/2, DAC level 1) res1 reads x1' = w0 (u - x2), 
 res2, fed from x1 or x2 through its own Rin, x3' = w0 (g x_feed - x4), x4' = w0 x3 with g = Rf / Rin2.
 The states are the integrator outputs with the sign that the summing node sees through a straight
 branch (v1p to sump), so a negative weight is a crossed branch."""
-from dataclasses import replace
 from itertools import combinations
 
 import numpy as np
@@ -153,7 +152,7 @@ def ideal_figures(parameters, level=mapped.LEVEL, band=circuit.BAND, samples=spe
     frequency, phase = (part.ravel() for part in np.meshgrid(placements, mapped.PHASES, indexing='ij'))
     columns = len(frequency)
     amplitude = level * mapped.FULL_SCALE * parameters.vdd
-    bits, peak, names = loop.swing(parameters, samples, frequency, amplitude, phase, np.full(columns, 0.5),
+    bits, _, peak, names = loop.swing(parameters, samples, frequency, amplitude, phase, np.full(columns, 0.5),
                                    np.zeros(columns), 0.0, 0.0, mapped.SEED, mapped.SETTLE)
     sndr = spectrum.sndr_db(bits, frequency, band=band, samples=samples)
     return float(np.min(sndr)), dict(zip(names, peak.max(axis=1) / parameters.vdd))
