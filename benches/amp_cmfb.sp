@@ -5,7 +5,7 @@ vdd vdda 0 {vdd}
 vsrc src 0 {vdd/2}
 
 * first amplifier's loop opened
-xbias1 ib1a ib2a ib3a vcma vdda 0 bias
+xbias1 ib1a ib2a ib3a ib4a ib5a ib6a vcma 0 0 vdda vdda 0 bias
 rspa src inpa 1k
 rsna src inna 1k
 xresa inpa inna vg1pa vg1na v1pa v1na vg2pa vg2na v2pa v2na 0 0
@@ -16,7 +16,7 @@ vza cmia cmoa dc 0 ac 1
 iza 0 cmia dc 0 ac 0
 
 * second amplifier's loop opened
-xbias2 ib1b ib2b ib3b vcmb vdda 0 bias
+xbias2 ib1b ib2b ib3b ib4b ib5b ib6b vcmb 0 0 vdda vdda 0 bias
 rspb src inpb 1k
 rsnb src innb 1k
 xresb inpb innb vg1pb vg1nb v1pb v1nb vg2pb vg2nb v2pb v2nb 0 0

@@ -1,7 +1,7 @@
 nitro-notch amplifier gain, unity-gain frequency and phase margin of both integrators in the resonator
 
 vdd vdda 0 {vdd}
-xbias ib1 ib2 ib3 vcm vdda 0 bias
+xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm 0 0 vdda vdda 0 bias
 
 * resonator input held at mid-supply through 1 kohm each side
 vsrc src 0 {vdd/2}

@@ -7,7 +7,7 @@ nitro-notch amplifier output swing of both integrators in the resonator, gap to 
 * output gives low_gap_v (that level above vssa).
 
 vdd vdda 0 {vdd}
-xbias ib1 ib2 ib3 vcm vdda 0 bias
+xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm 0 0 vdda vdda 0 bias
 
 * signal source at rest, 1 kohm each side
 vsrc src 0 {vdd/2}

@@ -2,7 +2,7 @@ nitro-notch bias start-up: ib1 settling after supply ramps of 1 us and 1 ms
 
 * ramp of 1 us
 vfast vdd_fast 0 pwl(0 0 1u {vdd})
-xfast ib1_fast ib2_fast ib3_fast vcm_fast vdd_fast 0 bias
+xfast ib1_fast ib2_fast ib3_fast ib4_fast ib5_fast ib6_fast vcm_fast 0 0 vdd_fast vdd_fast 0 bias
 vprobe_fast ib1_fast load1_fast 0
 xd1_fast load1_fast load1_fast 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2_fast ib2_fast ib2_fast 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,7 +18,7 @@ xrl_fast out_fast 0 0 sky130_fd_pr__res_high_po W=1 L=45 mult=1 m=1
 
 * ramp of 1 ms
 vslow vdd_slow 0 pwl(0 0 1m {vdd})
-xslow ib1_slow ib2_slow ib3_slow vcm_slow vdd_slow 0 bias
+xslow ib1_slow ib2_slow ib3_slow ib4_slow ib5_slow ib6_slow vcm_slow 0 0 vdd_slow vdd_slow 0 bias
 vprobe_slow ib1_slow load1_slow 0
 xd1_slow load1_slow load1_slow 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2_slow ib2_slow ib2_slow 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

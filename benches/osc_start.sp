@@ -6,7 +6,7 @@ nitro-notch oscillator start-up from a supply ramp
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vbits bit_high 0 dc {vdd} pwl(0 0 1u {vdd})
 vosc osc_en 0 dc {vdd} pwl(0 0 1u {vdd})
-xbias ib1 ib2 ib3 vcm vdda 0 bias
+xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm 0 0 vdda vdda 0 bias
 xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en 0
 + 0 0 0 0 0 bit_high 0 0 0 0 0 bit_high cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
 xdac 0 0 vg1p vg1n vdda 0 dac

@@ -38,7 +38,7 @@ rsp sigp inp 1k
 rsn sign inn 1k
 vosc osc_en 0 {osc_en}
 {bit_sources(corner, rng, code)}
-xbias ib1 ib2 ib3 vcm vdda 0 bias
+xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm 0 0 vdda vdda 0 bias
 xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en rng
 + b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda 0 resonator
 {dac[0]}

@@ -1,6 +1,6 @@
 .subckt modulator inp inn clk dout osc_en rng code0 code1 code2 code3 code4 code5 code6 vdda vssa vddd vssd
 
-xbias ib1 ib2 ib3 vcm vdda vssa bias
+xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm vssa vssa vdda vdda vssa bias
 xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n osc_en rng
 + b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 cm1 cm1 cm2 cm2 ib1 ib2 ib3 vcm vdda vssa resonator
 xdac dacp dacn vg1p vg1n vdda vssa dac
