@@ -55,13 +55,13 @@ C {sky130_fd_pr/res_high_po.sym} 780 200 0 0 {name=RC2[1:12] W=0.69 L=12.15 mode
 C {lab_pin.sym} 780 170 0 0 {name=l26 lab=v3n,rc_n[1:11]}
 C {lab_pin.sym} 780 230 0 0 {name=l27 lab=rc_n[1:11],cn}
 C {lab_pin.sym} 760 200 0 0 {name=l28 lab=vssa}
-T {rb switch: 500 kohm branch, minimum gates} 1000 -60 0 0 0.2 0.2 {}
+T {rb switch: 500 kohm branch, minimum gates (lvt pmos 0.35 long at least)} 1000 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MSBNP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l29 lab=bp}
 C {lab_pin.sym} 1060 30 0 0 {name=l30 lab=sump}
 C {lab_pin.sym} 1020 0 0 0 {name=l31 lab=onb}
 C {lab_pin.sym} 1060 0 0 0 {name=l32 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MSBPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MSBPP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l33 lab=bp}
 C {lab_pin.sym} 1320 -30 0 0 {name=l34 lab=sump}
 C {lab_pin.sym} 1280 0 0 0 {name=l35 lab=onbb}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1580 -30 0 0 {name=l37 lab=bn}
 C {lab_pin.sym} 1580 30 0 0 {name=l38 lab=sumn}
 C {lab_pin.sym} 1540 0 0 0 {name=l39 lab=onb}
 C {lab_pin.sym} 1580 0 0 0 {name=l40 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=MSBPN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=MSBPN L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 30 0 0 {name=l41 lab=bn}
 C {lab_pin.sym} 1840 -30 0 0 {name=l42 lab=sumn}
 C {lab_pin.sym} 1800 0 0 0 {name=l43 lab=onbb}
