@@ -16,6 +16,9 @@ xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0 0
 xdac vdda 0 vg1p vg1n vdda 0 dac
 xsum v1p v1n vdda 0 sump sumn vdda 0 summer
 
+* res2's input switch, open: v1 loaded as in the modulator
+xlink v1p v1n in3p in3n 0 vdda 0 link
+
 * test signal at each virtual ground through 200 kohm, one amplifier at a time
 vkp kp src dc 0 ac 0.5
 vkn kn src dc 0 ac 0.5 180

@@ -22,6 +22,9 @@ xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0 0
 xdac vdda 0 vg1p vg1n vdda 0 dac
 xsum v1p v1n vdda 0 sump sumn vdda 0 summer
 
+* res2's input switch, open: v1 loaded as in the modulator
+xlink v1p v1n in3p in3n 0 vdda 0 link
+
 * drive into vg2 moves v1 (R2 must carry it), drive into vg1 moves v2
 vd2p d2p src dc 0 ac 0
 vd2n d2n src dc 0 ac 0

@@ -18,8 +18,9 @@ rclock clocksource clk 100
 
 * comparator with the timing block as clock driver and load
 xcomp inp inn clkc outp outn vddd 0 comparator
-xtiming clk outp outn 0 0 0 0 0 0 0 0 clkc dout dacp dacn dirp dirn
-+ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 vddd 0 timing
+xtiming clk outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkc dout dacp dacn dirp dirn
++ b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 osc1 osc2 off1 off2 link_on onb onc
++ b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b4_0 b4_1 b4_2 b4_3 b4_4 b4_5 vddd 0 timing
 
 * wire load estimates
 cwirep inp 0 15f

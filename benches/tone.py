@@ -30,7 +30,9 @@ rsn sign inn 1k
 vosc osc_en 0 0
 vrng rng 0 {corner.vddd if rng else 0}
 {codes}
-xmod inp inn clk dout osc_en rng code0 code1 code2 code3 code4 code5 code6 vdda 0 vddd 0 modulator
+* mode 2: order4, pd, osc_en2, rng2 and code2 low, res2 powered down
+xmod inp inn clk dout osc_en rng code0 code1 code2 code3 code4 code5 code6 0 0 0 0 0 0 0 0 0 0 0
++ vdda 0 vddd 0 modulator
 xnext dout 0 0 vddd vddd doutb sky130_fd_sc_hd__inv_1
 """
 

@@ -18,7 +18,7 @@ SOURCES = {
     'amp_loop': 'extracted', 'amp_cmfb': 'extracted', 'amp_swing': 'extracted', 'cm_kick': 'extracted',
     'comp_resolve': 'schematic', 'comp_offset': 'schematic', 'bias_start': 'schematic',
     'osc_start': 'extracted', 'osc_trim': 'extracted', 'osc_inject': 'extracted', 'pulse': 'extracted',
-    'tone': 'extracted', 'model': 'model', 'drift': 'model on extracted AC',
+    'tone': 'extracted', 'power_down': 'extracted', 'model': 'model', 'drift': 'model on extracted AC',
     'calib_bench': 'RTL against the model', 'calib_reset': 'RTL and synthesised netlist',
     'calib_flow': 'routed',
 }
