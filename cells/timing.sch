@@ -227,7 +227,7 @@ C {sky130_stdcells/or2_1.sym} 1500 -800 0 0 {name=xosc1 VGND=vssd VNB=vssd VPB=v
 C {lab_pin.sym} 1440 -820 0 0 {name=l228 lab=osc_en}
 C {lab_pin.sym} 1440 -780 0 0 {name=l229 lab=osc2}
 C {lab_pin.sym} 1560 -800 0 0 {name=l230 lab=osc1}
-T {res1 oscillates in its own trim, quiet in res2's} 1650 -810 0 0 0.2 0.2 {}
+T {osc1 opens res1's gates and freezes both dacs in either trim; off1 stops res1 in res2's} 1650 -810 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 1500 -700 0 0 {name=xoff1 VGND=vssd VNB=vssd VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1460 -700 0 0 {name=l231 lab=osc2}
 C {lab_pin.sym} 1540 -700 0 0 {name=l232 lab=off1}
