@@ -7,7 +7,7 @@ nitro-notch amplifier output swing of both integrators in the resonator, gap to 
 * output gives low_gap_v (that level above vssa).
 
 vdd vdda 0 {vdd}
-xbias ib1 ib2 ib3 vcm vdda 0 bias
+xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm 0 0 vdda vdda 0 bias
 
 * signal source at rest, 1 kohm each side
 vsrc src 0 {vdd/2}
@@ -21,6 +21,9 @@ xres inp inn vg1p vg1n v1p v1n vg2p vg2n v2p v2n 0 0
 * feedback dac and summing network, logic inputs held at one bit
 xdac vdda 0 vg1p vg1n vdda 0 dac
 xsum v1p v1n vdda 0 sump sumn vdda 0 summer
+
+* res2's input switch, open: v1 loaded as in the modulator
+xlink v1p v1n in3p in3n 0 vdda 0 link
 
 * drive into vg2 moves v1 (R2 must carry it), drive into vg1 moves v2
 vd2p d2p src dc 0 ac 0
