@@ -711,27 +711,95 @@ Recalibration step from the worst landing
    +-0.2% would not lift ss_cold over 44 dB (attempt 1).
 
 Uneven bank steps on the drawn core
-   The AC resonance law of the extracted core at tt moves -0.42% a step in range 1 where one
+   The AC resonance law of the extracted core at tt moved -0.42% a step in range 1 where one
    bank gains a unit, but -0.96% and -1.02% at codes 18 to 20, where bank 1 and then bank 2 go
    from 9 to 10 (bit 1 on, bit 0 off), and +0.18% and +0.23% at codes 22 to 24 (bit 2 on, bits
-   0 and 1 off). In range 0, code 63 to 64 (bank 2 from 31 to 32) moves it +0.66%, the wrong
+   0 and 1 off). In range 0, code 63 to 64 (bank 2 from 31 to 32) moved it +0.66%, the wrong
    way. The schematic core steps evenly, -0.41 to -0.44% in range 1 and -0.49 to -0.52% in range
-   0 (the same AC runs on both netlists, scratch). Read from the steps, bit 1 weighs about 3.3
-   units instead of 2. In the extracted netlist each of bit 1's two plate nets (found through
-   the switches whose gate is b1_1) carries 17.0 fF to an output-side net (z1p or z1n), against
-   5 to 6 fF for bits 0 and 2, and up to 14.6 fF to other bits' plates. A plate-to-output
-   capacitance of its own half adds to the bit while it is on (one unit is 15.9 fF), and a
-   capacitance between two bits' plates acts only while one of them is on, so the steps are
-   uneven. In ``layout/banks.tcl`` each column's top-plate tracks run in met4 beside the
-   column's bottom-plate line, which is the output side of the same half, so the extra
-   capacitance of a bit follows the length of its tracks rather than its weight; that reading of
-   the script is not yet checked by a changed drawing. Every corner's own landing meets its
-   rows, but on the extracted core's own AC law the search lands dies 1.5% either side of tt up
-   to -0.54% / +0.41% off (drift bench), where the design review's first finding reads 0.35%
-   over the whole RC range on a fitted law with even steps (``tests/test_search.py``). Not
-   mended: the plate routes in ``layout/banks.tcl`` are not balanced against the extraction, and
-   the search's worst error over the whole RC range is not read on the extracted law. Listed in
-   ``signoff/pending`` (bank_steps_drawn).
+   0 (the same AC runs on both netlists, scratch). Over the whole law (``make laws``, the run of
+   e3af8be in doc/long_runs.rst) the fall from one code to the next read -0.657 to 1.476% in
+   range 0 and -0.263 to 1.093% in range 1, and over dies with RC 0.80 to 1.25 times tt's the
+   search landed -0.567 / +0.450% off fs/4 at -40 C, -0.563 / +0.468% at 27 C and -0.592 /
+   +0.496% at 125 C (``make calsweep``), where the design review's first finding allows 0.45%.
+
+   Cause: in ``layout/banks.tcl`` each column's top-plate tracks run in met4 beside the column's
+   bottom-plate line, from the first unit of their group to the column's outer end and on to
+   their bus. A group that starts near the centre line ran the whole column past the units of
+   other groups, and up to three tracks of different bits ran side by side. A bit's capacitance
+   to the output side of its own half adds to it while it is on, its capacitance to the virtual
+   ground while it is off takes from it, and a capacitance between two bits' plates acts only
+   while one of them is on. From the extracted netlist (``make extract`` of e3af8be, read by a
+   scratch script that finds each plate through the bank's units and sums its capacitors), the
+   wiring of bits 0 to 5 of the first half of bank 1 added 2.96, 15.10, 0.90, 6.72, 14.13 and
+   9.17 fF beyond their 1 to 32 units (2.96, 7.55, 0.22, 0.84, 0.88 and 0.29 fF a unit, the
+   other halves within 0.9 fF of these), and bit 1's plate carried 8.8 fF to bit 5's, bit 2's
+   4.5 fF to bit 3's and bit 4's 9.6 fF to bit 5's (one unit is 15.87 fF). The bank codes of the
+   netlist then departed from even steps by -2.4 to +1.5 units.
+
+   Fix, in four steps, each read from the extracted netlist of its build (scratch script, both
+   ranges, every bank code of each half):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Bank code steps against even (units)
+        - Result
+      * - 1, fill order with each bit at the outer end of its columns, fixed or range units
+          inside it, so that a bit's tracks run the length of its own units
+        - -0.28 to +0.34
+        - bits 0 and 1 shared one column, and their plates 2.3 fF
+      * - 2, bit 1 in a column of its own beside fixed units, every column at most one bit
+        - -0.11 to +0.17
+        - the range plate's tracks beside bits 3 to 5 made bit 3 weigh 2.4 to 3.3% more in
+          range 0 than in range 1
+      * - 3, the centre shield between the two tracks of a column carried on beside the exits
+          to the inner group's bus
+        - -0.40 to +0.13
+        - ranges alike, but bits 0 to 3 carried 0.6 to 3.0 fF more than bit 5's 0.46 to 0.51 fF
+          a unit
+      * - 4, the top of each such shield on the half's virtual ground for a length fitted to
+          the extraction (``trim`` in ``layout/banks.tcl``, 0 to 36.1 um a bit), which takes
+          the excess off bits 0 to 3
+        - -0.02 to +0.03
+        - taken: every bit's wiring 0.457 to 0.525 fF a unit, bit-to-bit plate capacitance
+          under 0.31 fF
+
+   The drawn core passes DRC, LVS and extraction (``signoff run signoff/resonator.toml --only
+   drc,lvs,pex``), amp_loop at tt reads 84.2 degrees (extracted), and the planted layout fault
+   still applies and fails LVS (``--only faults``).
+
+   Result (extracted core, scratch runs of this build): the law bench at tt (``signoff sim
+   signoff/nitro_notch.toml law --corner tt``) falls 0.371 to 0.711% a code in range 0 and 0.284
+   to 0.453% in range 1, every step downward; at -40 and 125 C (``--at temp=-40,125``) 0.370 to
+   0.711% and 0.284 to 0.453%. model/calsweep.py on these three laws lands -0.351 / +0.186% at
+   -40 C, -0.331 / +0.198% at 27 C and -0.354 / +0.216% at 125 C, with at least 16 steps to
+   either end of the range and no cal_err. The goal of 0.30 to 0.60% a step is not met at either
+   end, and no drawing of an even bank can meet it: a step adds one unit to one bank and moves
+   the resonance by half a unit over the integrating capacitance, 0.5/71 units (0.70%) at range
+   0 code 0 and 0.5/178 (0.28%) at range 1's top, which the law shows as 23 steps over 0.60% between
+   range 0 codes 0 and 25 and 16 under 0.30% from range 1 code 108 up. Listed in
+   ``signoff/pending`` (bank_steps_drawn) with these figures.
+
+Damping at ss_cold after the balanced banks
+   With the banks of the note above, osc_trim at ss_cold lands range 0 code 43 with a damping of
+   -0.00443 against the row's -0.0033 (scratch signoff sim, extracted core); tt reads 0.00878 and
+   ff_hot 0.00823 (0.0093 and 0.0103 before), the slow hot run -0.00066 and the fast cold run
+   0.00321, and every landing and resonance row holds. At ss_cold the damping depends on the
+   bank bits: AC runs of the osc_trim deck at fixed codes read -0.0012, -0.0020, -0.0031,
+   -0.0044, -0.0051 and +0.0011 at range 0 codes 40, 41, 42, 43, 44 and 48, against -0.0016,
+   -0.0022, -0.0031, -0.0033, -0.0038 and +0.0006 on the extracted core of e3af8be, which landed
+   on code 40 (scratch runs). Each bit that turns on puts its plate's wiring to ground on the
+   virtual ground, behind its switch; a bit's own capacitance behind the switch gives lead. Bit
+   1's 26 fF of wiring to the output side and to bit 5's plate, the excess that made its steps
+   uneven, gave that lead: 20 fF added between bank 1's bit 1 plates and the output side at code 43
+   raised the damping by 0.00067, and 20 fF to ground lowered it by 0.0002 (scratch netlist
+   edits). Two changes outside the bank's balance lift ss_cold in scratch netlist edits at fixed
+   codes: Rz of 7.0 um instead of 6.9 um reads -0.00347 at ss_cold code 43 and 0.00899 at ff_hot
+   range 1 code 91 (about 0.001 for each 0.1 um), and moving 30% of each bit plate's wiring to
+   ground onto its output side and virtual ground in equal parts, as shields of the bit buses
+   on those nets would, reads -0.00134 and 0.01024, with the whole law 3 to 4% lower. Neither is
+   drawn: the damping row is not met at ss_cold with these banks.
 
 Common mode after a kick
    The return ratio at each amplifier's cmo/cmi break starts near -180 deg at low frequency on

@@ -4,8 +4,17 @@ set fixed_units 65
 set range_units 40
 set bit_units {1 2 4 8 16 32}
 set segment_pairs 7
+# virtual ground beside each bit's exits (um), bits 0 to 5 of each half
+# fitted on the extraction: it takes off what each bit's wiring adds beyond its weight
+array set trim {
+    a1 {8.9 28.9 10.3 4.7 0 0}
+    b1 {7.3 27.5 9.1 3.9 0 0}
+    a2 {5.3 34.7 15.3 7.8 0 0}
+    b2 {16.6 36.1 16.6 8.7 0 0}
+}
 # fill of one side of a half, from the centre outward: runs of group:cells, a bare group takes what is left
-set fill_order {fixed single range bit4:7 bit4 bit1 bit5:10 bit5 bit3 bit2}
+# every bit at the outer end of its columns, so that its tracks run the length of its own units
+set fill_order {fixed:11 bit1 fixed:11 single fixed bit2 range:4 bit5:8 range:4 bit5 range:4 bit4 range bit3}
 
 # switch sizes (um): width per finger, length
 set n_gate_w 1.0
@@ -218,6 +227,7 @@ proc place_unit {variant x y flip} {
     }
 }
 set exits {}
+set centre_shields {}
 for {set j 0} {$j < $columns} {incr j} {
     set flip [expr {$j >= $columns / 2}]
     set sx [expr {$flip ? -1 : 1}]
@@ -239,9 +249,11 @@ for {set j 0} {$j < $columns} {incr j} {
         set inner [row_y $part 0]
         set outer [row_y $part [expr {$rows - 1}]]
         set dir [expr {$part eq "U" ? 1 : -1}]
-        # shield on vssa at the centre up to the shortest track, down to the centre line
+        # shield on vssa at the centre up to the shortest track, down to the centre line; with two
+        # groups it is drawn with the channels
         if {[llength $found] == 4} {
-            set top [expr {[row_y U [expr {$rows - 1}]] + $strip_y}]
+            set top 0
+            lappend centre_shields [list $sx $x0 $dir [lindex $cell($j,$part,0) 0] $part [lindex $found 0] [lindex $found 2]]
         } elseif {[llength $found] == 6 && [lindex $found 5] > 0} {
             set top [expr {[row_y U [lindex $found 5]] - $strip_y - 60}]
         } else {
@@ -347,6 +359,50 @@ proc bus_y {block k} { return [expr {$::bus_base + 40 + $::bus_pitch / 2 + ($blo
 array set block {a1,U 0 b2,U 0 b1,U 1 a2,U 2 b1,L 0 a2,L 0 a1,L 1 b2,L 2}
 set channel_top [expr {$bus_base + 27 * $bus_pitch + 80}]
 
+# centre shields out to the inner group's bus, the trim at their top on the virtual ground
+lassign [lindex $strip_x 1] s1 s2
+set sc [expr {($s1 + $s2) / 2}]
+set free_top [expr {[row_y U [expr {$rows - 1}]] - $cap_y2}]
+set n 0
+foreach s $centre_shields {
+    lassign $s sx x0 dir half part inner outer
+    set yf [bus_y $block($half,$part) [lsearch $net_order fixed]]
+    if {[string match bit* $outer]} { lappend sharing($half,$outer) [list $n [expr {$yf - $free_top}]] }
+    set length($n) 0
+    incr n
+}
+foreach key [array names sharing] {
+    lassign [split $key ,] half outer
+    set left [even [expr {round(200 * [lindex $trim($half) [string range $outer 3 end]])}]]
+    set parts [lsort -integer -index 1 $sharing($key)]
+    set shares [llength $parts]
+    foreach p $parts {
+        lassign $p i room
+        set length($i) [even [expr {min($room, $left / $shares)}]]
+        incr left -$length($i)
+        incr shares -1
+    }
+    if {$left > 10} { error "trim of $half $outer is longer than its exits" }
+}
+set n 0
+foreach s $centre_shields {
+    lassign $s sx x0 dir half part inner outer
+    set yb [bus_y $block($half,$part) [lsearch $net_order $inner]]
+    set yf [bus_y $block($half,$part) [lsearch $net_order fixed]]
+    set ylo [expr {$yf - $length($n)}]
+    set tf [list $sx $x0 $dir 0]
+    if {$length($n) > 0} {
+        rect m4 $s1 0 $s2 [expr {$ylo - 80}]
+        rect m4 $s1 $ylo $s2 [expr {$yb + 50}]
+        via3 $sc $yf
+        lappend taps($half,$part) [tx $sc]
+    } else {
+        rect m4 $s1 0 $s2 [expr {$yb + 50}]
+    }
+    set tf {1 0 1 0}
+    incr n
+}
+
 # side verticals: bank one on the left, bank two mirrored on the right
 set side_nets {}
 foreach k $net_order { lappend side_nets top,$k bottom,$k }
@@ -381,6 +437,7 @@ foreach key [array names busx] {
             lassign $e h g x1 x2 p
             if {$h eq $half && $g eq $group && $p eq $part} { lappend xs [expr {($x1 + $x2) / 2}] }
         }
+        if {$group eq "fixed" && [info exists taps($half,$part)]} { lappend xs {*}$taps($half,$part) }
         if {![llength $xs]} { continue }
         if {$bank == 1} {
             set far [expr {[tcl::mathfunc::max {*}$xs] + 50}]
