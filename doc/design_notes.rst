@@ -65,9 +65,10 @@ Phase-lead resistor (first cut)
    parasitics add lag. Rz = 1 kohm gives 1, 0.03, -1.01, -0.02, +1.005. One fixed Rz cannot follow
    the amplifiers' bandwidth (72 MHz at ss_cold to 149 MHz at ff_hot, amp_loop), so \|Q\| read from
    the width of the AC resonance that osc_trim sweeps, at the searched code, is 244 at tt but 88 at
-   ss_cold and 75 at ff_hot, under the 100 of the budget. Rz is now 6.9 um on the drawn core
-   (note "Damping on the drawn core"), and the loop model, since built, fits each corner's
-   damping at the searched code and carries it into the SNDR rows (model bench).
+   ss_cold and 75 at ff_hot, under the 100 of the budget. Rz is now 7.15 um on the drawn core
+   (notes "Damping on the drawn core" and "Damping at ss_cold after the balanced banks"), and
+   the loop model, since built, fits each corner's damping at the searched code and carries it
+   into the SNDR rows (model bench).
 
 Amplifier dead state
    With fixed first-stage loads, the resonator latched with both outputs of an amplifier at
@@ -212,7 +213,8 @@ Amplifier speed against common-mode stability
    amplifiers run 100 / 205 MHz at ss_cold / ff_hot, and with Rz = 6.6 um the damping at ff_hot
    rose to 0.0133. Rz was then set to 6.3 um (861 ohm, one op run at tt): 0.0116 at ff_hot and
    0.0043 at tt, against 0.0098 and 0.0023 with 6.0 um (osc_trim in scratch runs, schematic).
-   The drawn core takes 6.9 um (note "Damping on the drawn core").
+   The drawn core took 6.9 um (note "Damping on the drawn core"), and 7.15 um with the balanced
+   banks (note "Damping at ss_cold after the balanced banks").
 
 Oscillator at the slow hot crossing
    At ss, 1.62 V and 125 C with RC high the oscillator ran 7 to 20% below the AC resonance,
@@ -798,8 +800,113 @@ Damping at ss_cold after the balanced banks
    codes: Rz of 7.0 um instead of 6.9 um reads -0.00347 at ss_cold code 43 and 0.00899 at ff_hot
    range 1 code 91 (about 0.001 for each 0.1 um), and moving 30% of each bit plate's wiring to
    ground onto its output side and virtual ground in equal parts, as shields of the bit buses
-   on those nets would, reads -0.00134 and 0.01024, with the whole law 3 to 4% lower. Neither is
-   drawn: the damping row is not met at ss_cold with these banks.
+   on those nets would, reads -0.00134 and 0.01024, with the whole law 3 to 4% lower. The
+   shields are not drawn, as they would move the law that the note above balanced; Rz is.
+
+   Fix: Rz of 7.15 um (958 ohm, one op run at tt), in ``spice/resonator.spice``,
+   ``layout/resnet.tcl`` and ``model/circuit.py``. AC runs of the osc_trim deck at each run's
+   searched code, on the extracted netlist of the balanced banks with only Rz's length edited,
+   read (scratch runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rz (um)
+        - ss_cold, range 0 code 43
+        - slow hot, range 0 code 29
+        - tt, range 1 code 18
+        - fast cold, range 1 code 120
+        - ff_hot, range 1 code 91
+      * - 6.9
+        - -0.00443
+        - -0.00066
+        - 0.00878
+        - 0.00321
+        - 0.00823
+      * - 7.1
+        - -0.00250
+        - 0.00143
+        - 0.01060
+        - 0.00462
+        - 0.00975
+      * - 7.15
+        - -0.00202
+        - 0.00196
+        - 0.01106
+        - 0.00497
+        - 0.01013
+      * - 7.2
+        - -0.00154
+        - 0.00248
+        - 0.01151
+        - 0.00532
+        - 0.01051
+      * - 7.25
+        - -0.00106
+        - 0.00300
+        - 0.01197
+        - 0.00568
+        - 0.01088
+
+   Each 0.1 um raises the damping by 0.0007 to 0.0011 and the resonance by about 0.003%, under
+   a hundredth of a code step, so no landing moves. With the balanced banks the most lossy case
+   is tt, not ff_hot, and 7.15 um leaves ss_cold 0.0013 over the row's -0.0033 and tt 0.0014
+   under its 0.0125; 7.2 um, which ss_cold alone would suggest, leaves tt 0.0010.
+
+   Result (extracted core of this build, ``make layout extract``, one signoff sim of osc_trim
+   for each case, ``--at`` the case's temperature): every row of osc_trim holds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Range, code (margin)
+        - Oscillator error (%)
+        - Converting error (%)
+        - Damping
+      * - tt
+        - 1, 18 (18)
+        - 0.0189
+        - 0.1042
+        - 0.01105
+      * - ss_cold
+        - 0, 43 (43)
+        - 0.3611
+        - 0.1588
+        - -0.00202
+      * - ff_hot
+        - 1, 91 (35)
+        - 0.0945
+        - 0.0928
+        - 0.01013
+      * - slow hot crossing (ss_cold at 125 C)
+        - 0, 29 (29)
+        - 0.1016
+        - 0.1140
+        - 0.00196
+      * - fast cold crossing (ff_hot at -40 C)
+        - 1, 120 (6)
+        - 0.0934
+        - 0.1000
+        - 0.00497
+
+   The core passes DRC, LVS and extraction (``signoff run signoff/resonator.toml --only
+   drc,lvs,pex``), and amp_loop at tt reads 84.7 / 85.4 degrees (extracted). At tt and 125 C,
+   which no row holds, osc_trim lands range 0 code 85 with a damping of 0.01148 (0.00913 with
+   6.9 um and these banks, 0.0129 before them), so that figure no longer misses and leaves
+   ``signoff/pending``.
+
+   The model bench on the same build (``signoff sim`` at each corner and crossing) holds model_fit
+   (0.0001 to 0.0002), model_input (-0.051 to -0.062 dB) and model_pulse (0.0165 to 0.0258)
+   everywhere it ran, and its lowest SNDR reads 44.66 dB at tt, 45.76 dB at ff_hot, 45.54 dB at
+   the slow hot crossing and 44.59 dB at the fast cold one, but 43.33 dB at ss_cold (+7.69 kHz,
+   phase 0, 48% duty, -10 mV), under the sndr row's 44 dB. On that ss_cold loop (model only,
+   scratch runs) the lowest SNDR reads 44.34, 44.09, 43.79, 45.01 and 44.70 dB with the loss
+   conductance set for a damping of -0.0044, -0.0030, -0.0015, -0.0010 and 0, and 43.88, 45.53,
+   44.66, 43.88, 44.68 and 44.33 dB with the resonance moved by -0.2, -0.1, -0.05, +0.05, +0.1 and
+   +0.2%. It is not smooth in either (note "Repeatable builds"), so no length of Rz holds the
+   sndr row at ss_cold other than by chance: the damping rows are met, and the sndr row at
+   ss_cold is not.
 
 Common mode after a kick
    The return ratio at each amplifier's cmo/cmi break starts near -180 deg at low frequency on

@@ -123,10 +123,11 @@ that covers it.
        signed damping measured from the phase slope through resonance. The 120 MHz target was not
        reached: more current first put the tail sources in triode, which broke the common-mode
        loops (mended with wider bias mirrors), and then missed the swing or the gain rows at ff_hot
-       (see the design notes). On the drawn core, Rz = 6.9 um holds every damping row.
+       (see the design notes). On the drawn core with the balanced banks, Rz = 7.15 um holds every
+       damping row.
      - Project row ``damping`` at every corner, and ``damping_slow_hot``, ``damping_fast_cold``
-       through ``at``, on the extracted core; tt at 125 C, which no row holds, reads 0.0129
-       (listed in ``signoff/pending``).
+       through ``at``, on the extracted core; tt at 125 C, which no row holds, reads 0.0115
+       (osc_trim ``--at temp=125``).
    * - amp_cmfb's private copy of the integrators had drifted from the resonator, and an extracted
        core hides each amplifier's common-mode loop.
      - serious

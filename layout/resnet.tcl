@@ -1,5 +1,5 @@
 # device sizes
-set lead_length 6.9
+set lead_length 7.15
 set lead_width 2.85
 set input_width 1.41
 set input_length 229.6

@@ -14,7 +14,7 @@ R_LOOP = 40.21e3
 R_Q = 200e3
 
 # integrators
-R_Z = 929.0
+R_Z = 958.0
 C_UNIT = 15.87e-15
 FIXED_UNITS = 65
 RANGE_UNITS = 40

@@ -39,8 +39,8 @@ x6 n5 b sub sky130_fd_pr__res_high_po w=1.41 l=27.89
 * first integrator
 xota1 vg1p vg1n v1p v1n vcm ib1 cmo1 cmi1 vdda vssa ota
 xbank1 z1n vg1p z1p vg1n b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 rng vdda vssa capbank
-xrz1p v1n z1n vssa sky130_fd_pr__res_high_po w=2.85 l=6.9   ; 929 ohm lead: the drawn core lossy enough at ss_cold, under 0.0125 at ff_hot
-xrz1n v1p z1p vssa sky130_fd_pr__res_high_po w=2.85 l=6.9
+xrz1p v1n z1n vssa sky130_fd_pr__res_high_po w=2.85 l=7.15  ; 958 ohm lead: the balanced banks lossy enough at ss_cold, under 0.0125 at tt and ff_hot
+xrz1n v1p z1p vssa sky130_fd_pr__res_high_po w=2.85 l=7.15
 
 * input resistors, split for the transmission gates
 xrinap inp inap vssa rinput
@@ -61,8 +61,8 @@ xr2n v1n vg2n vssa rloop
 * second integrator
 xota2 vg2p vg2n v2p v2n vcm ib2 cmo2 cmi2 vdda vssa ota
 xbank2 z2n vg2p z2p vg2n b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 rng vdda vssa capbank
-xrz2p v2n z2n vssa sky130_fd_pr__res_high_po w=2.85 l=6.9
-xrz2n v2p z2p vssa sky130_fd_pr__res_high_po w=2.85 l=6.9
+xrz2p v2n z2n vssa sky130_fd_pr__res_high_po w=2.85 l=7.15
+xrz2n v2p z2p vssa sky130_fd_pr__res_high_po w=2.85 l=7.15
 
 * oscillator mode
 xosc v1p v1n vg1p vg1n inap inan inbp inbn dump dumn osc_en ib3 vcm vdda vssa oscnet
