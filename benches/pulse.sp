@@ -30,6 +30,9 @@ xdac dacp dacn vg1p vg1n vdda 0 dac
 xsum v1p v1n dirp dirn sump sumn vdda 0 summer
 xcmp sumn sump clkc cmpp cmpn vdda 0 comparator
 vclk clkc 0 0
+* mode 2's loads from res2's path: the open link on v1, summer4's open branches on v2 and the sum
+xlink v1p v1n in3p in3n 0 vdda 0 link
+xsum4 v2p v2n vcm vcm sump sumn 0 0 vdda 0 summer4
 
 * sample instant 0 at 2 us; the one bit reaches the DACs 1.5 periods later, plus 1 ns of logic
 vp dacp 0 pwl(0 0 2.1885u 0 2.1887u {vdd} 2.3135u {vdd} 2.3137u 0)

@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -68,7 +69,11 @@ def main():
                f'wrdata tone.txt v(dout) i(vdda) i(vddd) {probes}')
     deck = spice.deck('nitro-notch modulator converting a 2 MHz tone', corner, body(corner, rng, code, frequency),
                       control, includes=('spice/modulator.spice',))
-    spice.run(deck, corner.folder / 'tone', 'tone')
+    # the model's own runs go beside the transient, each an ngspice process of its own
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        running = pool.submit(spice.run, deck, corner.folder / 'tone', 'tone')
+        measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
+        running.result()
     data = spice.read_columns(corner.folder / 'tone' / 'tone.txt', columns=2 * (3 + len(DRIVES)))
     time, dout = data[:, 0], data[:, 1]
     checked = (np.arange(FIRST_CHECKED, CYCLES) + 0.02) * period
@@ -82,7 +87,6 @@ def main():
                 (time[settled][-1] - time[settled][0]))
 
     # the model on the same stimulus, from this bench's own runs at this corner
-    measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
     fitted = mapped.parameters(measured, rng, code, corner.vdd)
     modelled = mapped.tone(fitted, measured.noise_rms, frequency, LEVEL * FULL_SCALE * corner.vdd, -np.pi / 2, KEPT,
                            CYCLES - KEPT)

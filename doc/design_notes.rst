@@ -741,10 +741,43 @@ Uneven bank steps on the drawn core
    the script is not yet checked by a changed drawing. Every corner's own landing meets its
    rows, but on the extracted core's own AC law the search lands dies 1.5% either side of tt up
    to -0.54% / +0.41% off (drift bench), where the design review's first finding reads 0.35%
-   over the whole RC range on a fitted law with even steps (``tests/test_search.py``). Not
-   mended: the plate routes in ``layout/banks.tcl`` are not balanced against the extraction, and
-   the search's worst error over the whole RC range is not read on the extracted law. Listed in
-   ``signoff/pending`` (bank_steps_drawn).
+   over the whole RC range on a fitted law with even steps (``tests/test_search.py``). Over the
+   whole law (``make laws``, the run of e3af8be in doc/long_runs.rst) the fall from one code to
+   the next read -0.657 to 1.476% in range 0 and -0.263 to 1.093% in range 1, and over dies with
+   RC 0.80 to 1.25 times tt's the search landed -0.567 / +0.450% off fs/4 at -40 C, -0.563 /
+   +0.468% at 27 C and -0.592 / +0.496% at 125 C (``make calsweep``).
+
+Balanced bank plates (recorded, not taken)
+   Each column's top-plate tracks in ``layout/banks.tcl`` run in met4 beside the column's
+   bottom-plate line, from the first unit of their group to the column's outer end, so a group
+   that starts near the centre line runs past other groups' units, and up to three bits' tracks
+   run side by side. Read from the extracted netlist of e3af8be (a scratch script that finds each
+   plate through the bank's units and sums its capacitors), the wiring of bits 0 to 5 of one half
+   added 2.96, 15.10, 0.90, 6.72, 14.13 and 9.17 fF beyond their 1 to 32 units (one unit is
+   15.87 fF), with 4.5 to 9.6 fF between some bits' plates, and the bank codes departed from even
+   steps by -2.4 to +1.5 units. Four changes, each read from its own extraction, brought that to
+   -0.02 / +0.03 units: each bit at the outer end of its columns, bit 1 in a column of its own,
+   the centre shield carried on beside the exits, and each shield's top tied to the half's
+   virtual ground for a length fitted to the extraction. The core passed DRC, LVS and extraction
+   and the layout fault was still caught. On that core the law at tt falls 0.371 to 0.711% a code
+   in range 0 and 0.284 to 0.453% in range 1, every step downward (the same at -40 and 125 C), and
+   model/calsweep.py on those laws lands within -0.354 / +0.216% at every temperature, inside the
+   review's 0.45%. No even bank can hold every step between 0.30 and 0.60%: one step adds half a
+   unit over the integrating capacitance, 0.5/71 (0.70%) at range 0 code 0 and 0.5/178 (0.28%)
+   at the top of range 1.
+
+   With the balanced banks ss_cold landed range 0 code 43 with a damping of -0.00443, under the
+   damping row's -0.0033, because bit 1's extra wiring to the output side had been adding phase
+   lead there. Rz of 7.15 um (958 ohm) instead of 6.9 um brought every osc_trim row back (damping
+   -0.00202 at ss_cold, 0.01105 at tt, 0.01013 at ff_hot, 0.00196 and 0.00497 at the slow hot and
+   fast cold crossings), but the model bench on that build read 43.33 dB at ss_cold against the
+   sndr row's 44 dB (44.66, 45.76, 45.54 and 44.59 dB at tt, ff_hot and the two crossings). On
+   that ss_cold loop the lowest SNDR moved between 43.79 and 45.01 dB with the damping set
+   between -0.0044 and 0, and between 43.88 and 45.53 dB with the resonance moved by up to 0.2%,
+   with no trend (model only, scratch runs; note "Repeatable builds"), so no Rz holds the row
+   other than by chance. Both changes are kept in the project's history (commits e9d6e82 and
+   303c962, scratch signoff sims of each case) and were not taken: the drawn banks stay as they
+   were, and bank_steps_drawn stays in ``signoff/pending`` with these figures.
 
 Common mode after a kick
    The return ratio at each amplifier's cmo/cmi break starts near -180 deg at low frequency on

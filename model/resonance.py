@@ -47,6 +47,9 @@ xdac dp dn vg1p vg1n vdda 0 dac
 xsum v1p v1n dp dn sump sumn vdda 0 summer
 xload sumn sump clkc cmpp cmpn vdda 0 comparator
 vclk clkc 0 0
+* mode 2's loads from res2's path: the open link on v1, summer4's open branches on v2 and the sum
+xlink v1p v1n in3p in3n 0 vdda 0 link
+xsum4 v2p v2n vcm vcm sump sumn 0 0 vdda 0 summer4
 """
 
 

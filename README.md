@@ -2,10 +2,13 @@
 
 nitro-notch is a self-calibrating continuous-time band-pass sigma-delta modulator for the low-IF
 receive channel of a microcontroller on SKY130 (sky130A, 1.8 V devices). It converts a differential
-input centred on 2 MHz into a 1-bit stream at fs = 8 MHz, with a 62.5 kHz signal band (an
-oversampling ratio of 64), over a 1.62 to 1.98 V supply and -40 to 125 C.
+input centred on 2 MHz into a 1-bit stream at fs = 8 MHz, over a 1.62 to 1.98 V supply and -40 to
+125 C. It has two modes. Mode 2 (pin order4 low) is the specification's second-order loop, with a
+62.5 kHz signal band (an oversampling ratio of 64). Mode 4 (order4 high) adds a second resonator
+for a fourth-order loop, for channels of 125 kHz and for far more SNDR in the 62.5 kHz band. A
+power-down pin (pd) stops the whole macro.
 
-The loop filter is one active-RC resonator of two fully differential integrators, drawn and
+The loop filter of mode 2 is one active-RC resonator of two fully differential integrators, drawn and
 extracted as one core (below). A StrongARM comparator samples a passive summing node that weighs
 the first integrator's output against a direct DAC term (T3), and the feedback DAC returns the bit
 to the first integrator 1.5 clock periods after the sample. At power-up the resonator is switched to
@@ -13,6 +16,17 @@ oscillate, the comparator's transitions are counted, and a successive-approximat
 two 6-bit capacitor banks places the resonance on fs/4. A first window at code 96 picks one of two
 capacitor ranges (rng), so that the banks reach both a high-RC die at 125 C and a low-RC die at
 -40 C.
+
+In mode 4 a second instance of the same drawn core (res2) takes the first integrator's output v1
+through a switch (link) and adds its first output v3 and the first core's second output v2 to the
+summing node through two switched branches (summer4). The loop then realises the noise transfer
+(1 + z^-2)^2 / (1 + 0.2 z^-2)^2, whose poles hold every integrator's swing within the budget of
+mode 2. The feedback and direct DACs are unchanged, and no DAC reaches res2. With order4 low res2's
+bias is off, the link is open and both branches are off, so mode 2 sees res2 only as the open
+switch's capacitance on v1. Each core is trimmed by the same search while the other is quiet, with
+its bias off and its input open (res1's input gates, res2's link) and both DACs frozen: res1 with
+osc_en (res2's branch off), res2 with osc_en2, code2 and rng2 (res1's Rb branch off; Ra stays on
+the dead v1, which carries no signal).
 
 ```
             Rin  gate         integrator 1                R2        integrator 2
@@ -24,6 +38,9 @@ capacitor ranges (rng), so that the banks reach both a high-RC die at 125 C and 
             +-- sum --> comparator --> F1 --> F2 (falling edges) --+-- dout      |
    T3 --Rd--+             ^ rising edge                           +--> dacp/dacn-+
      ^-------------------------------------------------- dirp/dirn
+
+ mode 4:  v1 --link--> res2 (the same core: Rin, two integrators) --> v3 --Rc----------+-- sum
+          v2 --Rb (crossed)------------------------------------------------------------+
 ```
 
 ## Results
@@ -101,13 +118,13 @@ ends `SIGNOFF OPEN`.
 
 | Folder | Holds |
 |---|---|
-| cells/ | xschem leaf cells: ota, capbank, oscnet, dac, summer, comparator, timing, bias |
-| spice/ | hand-written levels: resonator (with its resistor chains) and modulator (with the wire-load estimates of the nets outside the drawn core) |
+| cells/ | xschem leaf cells: ota, capbank, oscnet, dac, summer, summer4 (mode 4's switched branches), link (res2's input switch), comparator, timing, bias |
+| spice/ | hand-written levels: resonator (with its resistor chains) and modulator (both cores, with the wire-load estimates of the nets outside the drawn core) |
 | layout/ | Magic Tcl: ota.tcl, banks.tcl (both banks in one common-centroid array), resnet.tcl (resistors, input gates, oscnet), and resonator.tcl, which places and wires them; extract.tcl and merge.py give the extracted core with parallel fingers joined (`make extract`) |
-| benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone, model, drift, and calib_bench, calib_reset and calib_flow with their SystemVerilog testbenches) |
+| benches/ | ngspice decks and the scripts of the command benches (osc_trim, osc_inject, tone, model, drift, and in mode 4 tone4, osc_trim2 and model4; power_down; and calib_bench, calib_reset and calib_flow with their SystemVerilog testbenches) |
 | rtl/ | calib.sv, the calibration logic |
 | flow/ | calib/: the stock OpenROAD flow's config.mk and constraints for calib, and the script that times the routed block at one corner |
-| model/ | the calibration search; the loop model: element values (circuit), the transistor runs it is mapped from (mapping), the continuous-time loop filter and its fit (loopfilter), the exact discrete-time 1-bit loop (loop), SNDR (spectrum), modulus margin (margin), thermal noise (noise), the loop at one corner (mapped), the search of the summing node's weights (coefficients) and the drift from the worst landing (drift); the simulation and measurement code |
+| model/ | the calibration search; the loop model: element values (circuit), the transistor runs it is mapped from (mapping), the continuous-time loop filter and its fit (loopfilter), the exact discrete-time 1-bit loop (loop), SNDR (spectrum), modulus margin (margin), thermal noise (noise), the loop at one corner (mapped), the search of the summing node's weights (coefficients) and the drift from the worst landing (drift); in mode 4 the synthesis of the loop (synthesis), both cores' loop filter (loopfilter4), res2's search (trim2) and the loop at one corner (mapped4); the simulation and measurement code |
 | signoff/ | both configurations, the locked limits copies, the list of open items |
 | doc/ | the datasheet (datasheet.rst, written by datasheet.py from datasheet_source.rst and the runs), its plots (plots/, by plots.py; layout.png, by plot_layout.py), the long runs' record (long_runs.rst, by long_runs.py), design review table, design notes |
 | tests/ | pytest for the model and measurement code; tests/faults/ holds the planted faults (layout, bias, DAC, calibration logic) |
