@@ -53,6 +53,7 @@ def main():
     print(f'k_eff = {figures["k_eff"]:.4f}')
     print(f'margin_duty = {figures["margin_duty"]:.2f}')
     print(f'unity_margin_t3_half = {figures["unity_margin"]:.4f}')
+    print(f'gain_flatness_db = {figures["gain_flatness_db"]:.3f}')
     print(f'noise_nv_rthz = {measured.noise_rms * 1e9:.2f}')
     print(f'resonance_mhz = {measured.resonance / 1e6:.5f}')
     print(f'damping = {measured.damping:.5f}')

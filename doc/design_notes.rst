@@ -556,10 +556,19 @@ Flip-flop state lost in the tone runs
    with every flip-flop node saved (scratch run), showed the cause. The comparator's new decision
    reached F1's input 2.7 ns after the rising edge, while F1's clock was idle, and F1's output
    followed it, with the even-odd ringing of the trapezoidal rule over 4 ns steps visible on every
-   node. The same deck with steps up to 1 ns (58 s) or with Gear's method at 4 ns (37 s, against 41 s)
-   held F1's state, and both DAC sides followed the bit at every sample. It is a fault of the
-   integration, not of the circuit, so the tone benches integrate with Gear's method
-   (``option method=gear``).
+   node. The same 1.6 us with steps up to 1 ns (58 s) or with Gear's method at 4 ns (37 s, against
+   41 s) held F1's state, so the tone benches integrate with Gear's method (``option
+   method=gear``). Whole runs with Gear's method then read: tone_below at ss_cold held every
+   sample (-0.468 dB, the model 0.309 dB above it), but tone_above at ss_cold lost F1's state once,
+   at 26.5 us, where F1's output fell from 1.62 V to 0 within one 0.41 ns step, 1.7 ns after the
+   clock's rising edge, with its data input and its clock both steady (the same deck rerun with
+   the flip-flops' nodes saved, scratch run). No logic path explains it: the kit's
+   standard-cell netlists carry no junction areas, so the flip-flop's inner nodes hold almost no
+   charge, and the integration can settle the latch in its other state. On the design with the
+   second core, two whole runs of that deck (Gear's method at 4 ns, one with a 0.1 fF shunt on
+   every node) held every sample. The check stays in every tone run, so such an event fails its
+   run with the time of the sample; finer steps were not taken, because steps up to 1 ns cost
+   about 1.4 times as long.
 
 Thermal noise when hot
    The model bench's .noise, referred to the input through the simulated input path, gives
@@ -829,3 +838,55 @@ Small inputs
    idle pattern, and it leaves nothing of a small input in the band. No row holds a small input, and
    no fix is tried yet (a dither at the summing node, or a loss that the loop can outweigh, would
    each have to keep every row). Listed in ``signoff/pending`` (``small_input_lock``).
+
+Fourth-order loop synthesis
+   The prototype (1 + z^-2)^2 / (1 + 0.2 z^-2)^2 is matched exactly to the loop's response to one
+   bit with the DAC into the first core alone (``python -m model.synthesis``). With the second
+   core fed from v1 through the link and its own Rin (g = Rf / (Rlink + Rin) = 0.364), the
+   weights come out 1.1314 on v1, -0.1131 on v2, 0.7917 on v3, none on v4, and 0.7531 for T3:
+   Rb of 80.0 units crossed and Rc of 11.43 units straight on Ra's 8, with Rd at 53.8. Feeding
+   the second core from v2 also needs three branches but puts v4 higher (1.10 V against 1.07 V
+   at 1.62 V). Rd stays at mode 2's 57 units, so T3 sits 5.6% under the exact weight, and Rc is
+   12 units: in the ideal loop every output then stays under 1.12 V at 1.62 V (v1 1.085, v2
+   1.075, v3 1.097, v4 1.106 V, 67.6 dB in 62.5 kHz), where 11 units takes v4 to 1.18 V. The
+   one-bit response at the summing node over its value at 2 Ts reads +1, -0.005, -1.422,
+   +0.005, +1.814, -0.005, -2.207, +0.005, +2.599 at these units, against +1, 0, -1.4, 0, +1.8,
+   0, -2.2, 0, +2.6 for the prototype.
+
+Rb switch device
+   summer4's Rb switch was first drawn with a low-threshold PMOS of 0.15 um, for which the kit
+   has no model bin ("could not find a valid modelname", model4 and tone runs at tt). It is 0.35
+   um long, the shortest low-threshold PMOS the kit models; in a 500 kohm branch its resistance
+   does not count.
+
+Output swing in mode 4
+   The mapped mode-4 loop at tt (model4 bench, scratch signoff sim) peaks at 0.758 vdd on v3 over
+   all 144 of its runs at -6 dBFS, against the budget's 0.69 vdd (1.12 V at 1.62 V); the ideal
+   loop at the same units reads 0.73 to 0.77 over the same columns and 0.68 or less at 50% duty
+   with no offset. The extra swing comes from the 48% and 52% duty columns and the comparator
+   offset, not from the circuit's mapping. Row swing4 holds the nominal transistor run (tone4);
+   the swing over duty and offset is listed in ``signoff/pending`` (swing4_columns).
+
+The first core while the second is trimmed
+   The second core's branch (Rc) and its link are switched, and the first core's Rb branch is
+   off outside mode-4 conversion, but Ra is not switched: while the second core is trimmed the
+   first is powered down (off1) with its input gates open, so v1 carries no signal, and a switch
+   in Ra would sit in mode 2's own path to the comparator.
+
+Power-down
+   With pd high and the clock running the macro draws 0.13 uA at tt (power_down bench, extracted
+   core, scratch signoff sim; the bias cell alone 1.9 nA). vcm then sits near 0.29 V, not at
+   vssa, because the input's common mode pulls it up through the resonator's resistors; that
+   current comes from the input source, not from the supplies. After pd falls the bias nets
+   settle within 5% in 0.47 to 0.51 us and vcm last, 4.24 us in all, and the loop converts. The
+   DAC gates became o21ai cells, so pd can hold every DAC side low; at tt the DAC's delay from
+   the falling clock edge moved from 0.513 / 0.504 to 0.585 / 0.578 ns (rising / falling bit) and
+   the direct DAC's from 0.477 / 0.466 to 0.536 / 0.529 ns (the model bench's DAC timing run).
+
+Run time with the second core
+   The second core's extracted netlist (469 devices and 2,353 capacitors) rides in every
+   transient of the modulator, powered down in mode 2, and the timing cell gained its decode and
+   the second code's split. The mode-2 tone transient at ss_cold (32 us) took 30 CPU minutes on
+   the loaded machine, where the first 26.7 us of the same deck without the second core had taken
+   12 (scratch runs), so each tone bench
+   now runs its model's transistor runs beside the transient, in ngspice processes of their own.

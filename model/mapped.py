@@ -115,11 +115,15 @@ def figures(fitted, density, samples=SAMPLES, settle=SETTLE, placements=None, le
 
     ad, bd, cd, dd = loop.one_bit_response(fitted, 0.5)
     unity = margin.modulus_margin((ad, bd, cd / unity_scale(fitted), dd), 1.0)
+
+    # in-band gain of the same runs: the tone's amplitude at its own frequency over the input level
+    gains = 20 * np.log10(spectrum.tone_amplitude(bits[:, :count], frequency[:count], samples=samples) / level)
+    flatness = spectrum.flatness_db(gains, frequency[:count])
     return {'sndr_db': worst, 'sndr_worst': label, 'sndr_spread_db': spread, 'sndr_best_db': worst + spread,
             'sndr_coherent_db': coherent, 'sndr_coherent_worst': coherent_label,
             'sndr_coherent_best_db': coherent + coherent_spread,
             'modulus_margin': lowest_margin, 'k_eff': gain, 'margin_duty': margin_duty,
-            'unity_margin': unity, 'columns': count}
+            'unity_margin': unity, 'columns': count, 'gain_flatness_db': flatness}
 
 
 def tone(fitted, density, frequency, amplitude, phase, samples, settle):

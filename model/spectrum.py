@@ -121,3 +121,33 @@ def lowest(figures, labels):
         raise ValueError(f'figure for {labels[int(np.argmin(np.isfinite(figures)))]} is not finite')
     worst = int(np.argmin(figures))
     return float(figures[worst]), labels[worst], float(figures.max() - figures.min())
+
+
+def tone_amplitude(bits, frequency, fs=FS, samples=None):
+    """Amplitude of each column's tone at its own frequency (full scale 1), from the same window:
+    the window's sum at the tone's bin over half the window's sum."""
+    signed = check_bits(bits, samples)
+    columns = signed.reshape(len(signed), -1)
+    frequency = np.broadcast_to(np.asarray(frequency, dtype=float).ravel(), (columns.shape[1],))
+    if not np.all(np.isfinite(frequency)) or np.any((frequency <= 0) | (frequency >= fs / 2)):
+        raise ValueError(f'tone at {frequency} Hz lies outside the first Nyquist zone')
+    window = windows.blackmanharris(len(columns), sym=False)
+    n = np.arange(len(columns))[:, None]
+    phasor = np.exp(-2j * np.pi * frequency[None, :] / fs * n)
+    amplitude = 2 * np.abs(np.sum(columns * window[:, None] * phasor, axis=0)) / np.sum(window)
+    return float(amplitude[0]) if signed.ndim == 1 else amplitude
+
+
+def flatness_db(gains, frequency):
+    """Highest minus lowest gain (dB) over the tone frequencies, each frequency's gain the mean of
+    its columns' in dB."""
+    gains = np.asarray(gains, dtype=float).ravel()
+    frequency = np.asarray(frequency, dtype=float).ravel()
+    if gains.shape != frequency.shape or gains.size == 0:
+        raise ValueError('one gain a column is needed, with its tone frequency')
+    if not np.all(np.isfinite(gains)):
+        raise ValueError('a gain is not a number')
+    means = [gains[frequency == f].mean() for f in np.unique(frequency)]
+    if len(means) < 2:
+        raise ValueError('flatness needs tones at two frequencies or more')
+    return float(max(means) - min(means))

@@ -123,3 +123,61 @@ def test_lowest_in_both_orders():
 def test_lowest_rejects_bad_figures(figures, labels):
     with pytest.raises(ValueError):
         lowest(figures, labels)
+
+
+def test_tone_amplitude_reads_each_column_at_its_own_frequency():
+    from model.spectrum import tone_amplitude
+    samples = 4096
+    step = 8e6 / samples
+    frequency = np.array([2e6 + 3 * step, 2e6 - 11 * step])
+    n = np.arange(samples)[:, None]
+    record = np.array([0.5, 0.25]) * np.sin(2 * np.pi * frequency / 8e6 * n + 0.3)
+    bits = np.where(record + 0.01 * np.cos(2 * np.pi * 0.49 * n) >= 0, 1, 0)
+    # a hard-limited sine's fundamental is 4/pi of its sign, whatever its amplitude: read both in
+    # both orders so that neither column can stand for the other
+    amplitudes = tone_amplitude(bits, frequency)
+    assert amplitudes == pytest.approx([4 / np.pi, 4 / np.pi], rel=0.02)
+    assert tone_amplitude(bits[:, ::-1], frequency[::-1]) == pytest.approx(amplitudes[::-1])
+
+
+def test_tone_amplitude_of_a_shaped_stream():
+    from model.spectrum import tone_amplitude
+    samples = 8192
+    frequency = 2e6 + 5 * 8e6 / samples
+    error = np.zeros(samples + 2)
+    bits = np.zeros(samples)
+    for k in range(samples):
+        wanted = 0.4 * np.cos(2 * np.pi * frequency / 8e6 * k) + error[k]
+        bits[k] = 1.0 if wanted >= 0 else -1.0
+        error[k + 2] = bits[k] - wanted
+    assert tone_amplitude(bits, frequency) == pytest.approx(0.4, rel=0.02)
+    assert tone_amplitude(bits, frequency) != pytest.approx(0.8, rel=0.2)
+
+
+@pytest.mark.parametrize('frequency', [0.0, 4e6, float('nan')])
+def test_tone_amplitude_rejects_frequency_outside_zone(frequency):
+    from model.spectrum import tone_amplitude
+    with pytest.raises(ValueError):
+        tone_amplitude(np.tile([1, 1, 0, 0], 64), frequency)
+
+
+def test_tone_amplitude_rejects_stuck_stream():
+    from model.spectrum import tone_amplitude
+    with pytest.raises(ValueError, match='stuck'):
+        tone_amplitude(np.ones(256), 2e6)
+
+
+def test_flatness_takes_each_frequency_mean_in_either_order():
+    from model.spectrum import flatness_db
+    gains = np.array([-0.2, -0.4, 0.5, 0.3, -1.0, -1.2])
+    frequency = np.array([1.97e6, 1.97e6, 2e6, 2e6, 2.03e6, 2.03e6])
+    assert flatness_db(gains, frequency) == pytest.approx(0.4 - (-1.1))
+    assert flatness_db(gains[::-1], frequency[::-1]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize('gains, frequency', [([0.1], [2e6]), ([0.1, 0.2], [2e6, 2e6]), ([0.1, float('nan')], [1e6, 2e6]),
+                                              ([0.1, 0.2, 0.3], [1e6, 2e6])])
+def test_flatness_rejects_too_few_or_bad_gains(gains, frequency):
+    from model.spectrum import flatness_db
+    with pytest.raises(ValueError):
+        flatness_db(gains, frequency)
