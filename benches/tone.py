@@ -16,7 +16,9 @@ TONE = 2e6
 # each drive's inverter is low for a one on its p side
 DRIVES = {'xmod.xdac.drive_p': True, 'xmod.xdac.drive_n': False, 'xmod.xsum.drive_p': True,
           'xmod.xsum.drive_n': False}
-FIRST_CHECKED = 2
+# the first decision, at the clock's first rising edge, sees exactly no input in a symmetric circuit and may
+# stay unresolved, so the bits and both DACs are checked from the fourth sample, after it has left the loop
+FIRST_CHECKED = 4
 
 
 def body(corner, rng, code, frequency=TONE):
