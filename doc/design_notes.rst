@@ -890,3 +890,15 @@ Run time with the second core
    the loaded machine, where the first 26.7 us of the same deck without the second core had taken
    12 (scratch runs), so each tone bench
    now runs its model's transistor runs beside the transient, in ngspice processes of their own.
+
+First sample of the tone runs
+   The first tone4 run at tt (scratch signoff sim at commit 4211f4d) stopped on the drive check
+   at its first checked sample, 2.02 clock periods in: both feedback-DAC drives sat on one side.
+   The first decision, at the clock's first rising edge, sees exactly no input in the symmetric
+   circuit (the sources start at zero and the DACs have not moved), so the comparator may not
+   resolve before F1 samples it, and F1's two sides can take one level. From the second decision
+   on the input is nonzero. Every later sample of the same run followed the bit, and the run
+   read -0.213 dB of tone gain, 2.17 mA of supply and a largest output peak of 0.919 V (v2,
+   0.511 vdda) over its last 240 cycles (the bench's own arithmetic, rerun on its waveforms). The
+   tone benches now check the bits and both DACs from the fourth sample; the amplitude is read
+   over the last 240 as before.

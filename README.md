@@ -98,11 +98,13 @@ search of the summing node's weights on the loops that the model bench maps at e
 `cells/summer.sch` holds 57, a difference inside the SNDR's spread between builds
 (doc/design_notes.rst, summing-node weights).
 
-The long runs and the datasheet are make targets outside CI. `make long` (about 35 minutes on three
-cores) takes the converting AC resonance at every code at tt, ss_cold and ff_hot and at tt at -40
-and 125 C, the model's SNDR against input level at tt, and the calibration search over RC factors
-from 0.80 to 1.25 at the three temperatures, and records them with their failures in
-doc/long_runs.rst. `make datasheet`, after `make check` and `make long`, draws the plots and writes
+The long runs and the datasheet are make targets outside CI. `make long` takes the converting AC
+resonance at every code at tt, ss_cold and ff_hot and at tt at -40 and 125 C, the model's SNDR
+against input level at tt, the calibration search over RC factors from 0.80 to 1.25 at the three
+temperatures, and (`make edges`) the whole modulator with a tone at fs/4 and 25 kHz either side of
+it at tt and ss_cold, each with the model on the same stimulus, and records them with their
+failures in doc/long_runs.rst. Without the edge runs it took about 35 minutes on three cores (the
+run of e3af8be); each edge run is a tone run of about 30 minutes. `make datasheet`, after `make check` and `make long`, draws the plots and writes
 doc/datasheet.rst.
 
 The project needs xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
