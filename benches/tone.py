@@ -73,7 +73,7 @@ def main():
                       control, includes=('spice/modulator.spice',))
     # the model's own runs go beside the transient, each an ngspice process of its own
     with ThreadPoolExecutor(max_workers=1) as pool:
-        running = pool.submit(spice.run, deck, corner.folder / 'tone', 'tone')
+        running = pool.submit(spice.run, deck, corner.folder / 'tone', 'tone', 3600)
         measured = mapping.measure(corner, rng, code, corner.folder / 'mapping')
         running.result()
     data = spice.read_columns(corner.folder / 'tone' / 'tone.txt', columns=2 * (3 + len(DRIVES)))

@@ -860,7 +860,7 @@ Rb switch device
    does not count.
 
 Output swing in mode 4
-   The mapped mode-4 loop at tt (model4 bench, scratch signoff sim) peaks at 0.758 vdd on v3 over
+   The mapped mode-4 loop at tt (model4 bench, scratch signoff sim at commit 637b6a0) peaks at 0.758 vdd on v3 over
    all 144 of its runs at -6 dBFS, against the budget's 0.69 vdd (1.12 V at 1.62 V); the ideal
    loop at the same units reads 0.73 to 0.77 over the same columns and 0.68 or less at 50% duty
    with no offset. The extra swing comes from the 48% and 52% duty columns and the comparator
@@ -875,13 +875,14 @@ The first core while the second is trimmed
 
 Power-down
    With pd high and the clock running the macro draws 0.13 uA at tt (power_down bench, extracted
-   core, scratch signoff sim; the bias cell alone 1.9 nA). vcm then sits near 0.29 V, not at
-   vssa, because the input's common mode pulls it up through the resonator's resistors; that
-   current comes from the input source, not from the supplies. After pd falls the bias nets
-   settle within 5% in 0.47 to 0.51 us and vcm last, 4.24 us in all, and the loop converts. The
-   DAC gates became o21ai cells, so pd can hold every DAC side low; at tt the DAC's delay from
-   the falling clock edge moved from 0.513 / 0.504 to 0.585 / 0.578 ns (rising / falling bit) and
-   the direct DAC's from 0.477 / 0.466 to 0.536 / 0.529 ns (the model bench's DAC timing run).
+   core, scratch signoff sim at commit 362bf08; the bias cell alone 1.9 nA, an operating point).
+   vcm then sits near 0.29 V, not at vssa, because the input's common mode pulls it up through the
+   resonator's resistors; that current comes from the input source, not from the supplies. After pd
+   falls the bias nets settle within 5% in 0.47 to 0.51 us and vcm last, 4.24 us in all, and the
+   loop converts. The DAC gates became o21ai cells, so pd can hold every DAC side low; at tt the
+   DAC's delay from the falling clock edge moved from 0.513 / 0.504 to 0.585 / 0.578 ns (rising /
+   falling bit) and the direct DAC's from 0.477 / 0.466 to 0.536 / 0.529 ns (the model bench's DAC
+   timing run).
 
 Run time with the second core
    The second core's extracted netlist (469 devices and 2,353 capacitors) rides in every
@@ -890,6 +891,9 @@ Run time with the second core
    the loaded machine, where the first 26.7 us of the same deck without the second core had taken
    12 (scratch runs), so each tone bench
    now runs its model's transistor runs beside the transient, in ngspice processes of their own.
+   In the clean-clone CI run of 62c0ced the mode-2 tone transient passed its 30-minute time-out
+   at all three corners, with eight benches running beside it, so the transient may take an
+   hour, as the bench itself may, and tone4's transient ninety minutes.
 
 First sample of the tone runs
    The first tone4 run at tt (scratch signoff sim at commit 4211f4d) stopped on the drive check
@@ -902,3 +906,15 @@ First sample of the tone runs
    0.511 vdda) over its last 240 cycles (the bench's own arithmetic, rerun on its waveforms). The
    tone benches now check the bits and both DACs from the fourth sample; the amplitude is read
    over the last 240 as before.
+
+Gain across the band
+   A whole-modulator run outside the project's benches had read an off-centre tone near the band
+   edge at ss_cold 0.7 dB above the model's figure for the same tone. The edge runs (``make
+   edges``: ``benches/tone.py`` with a -6 dBFS tone 25 kHz either side of fs/4, the gain read at
+   the tone's own frequency over the last 240 samples, the model on the same stimulus from the
+   bench's own runs) read at ss_cold, on the design with the second core (scratch signoff sims
+   at commit 8b66a7d, extracted core): -0.240 dB on transistors at 2.025 MHz with the model
+   0.184 dB above it, and -0.477 dB at 1.975 MHz with the model 0.308 dB above it. Both lie
+   within 0.5 dB, and the model reads higher, not lower, so the model was not changed. The runs
+   at tt and at fs/4 itself were not made with them; the model bench now prints its in-band
+   gain flatness over its placements (gain_flatness_db).
