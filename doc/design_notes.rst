@@ -893,7 +893,11 @@ Run time with the second core
    now runs its model's transistor runs beside the transient, in ngspice processes of their own.
    In the clean-clone CI run of 62c0ced the mode-2 tone transient passed its 30-minute time-out
    at all three corners, with eight benches running beside it, so the transient may take an
-   hour, as the bench itself may, and tone4's transient ninety minutes.
+   hour, as the bench itself may, and tone4's transient ninety minutes. The clean-clone run of
+   ``.ci/run`` on 263c27d then took 43.7 minutes on 8 cores (make check 2619 s, the modulator's
+   rows 2147 s, its three faults 364 s after them). The three tone benches ran 29 minutes from
+   the start of the rows, and tone4, which signoff starts only after the locked rows' runs, began
+   18.7 minutes in and took 17 minutes; model4 took 6 minutes, osc_trim2 12.5 and power_down 3.5.
 
 First sample of the tone runs
    The first tone4 run at tt (scratch signoff sim at commit 4211f4d) stopped on the drive check

@@ -50,36 +50,59 @@ conditions, the calibration's sequence and timing, every row of the specificatio
 project's own checks at every corner with its limit, bench and source (model, schematic or
 extracted), the calibration and the loop at each corner, the long runs, plots, the layout and the
 open items. `make datasheet` writes it from the last `make signoff` run and `make long`, and names
-that run at its head. The table below gives the worst figure over the corners of the clean-clone
-runs of `.ci/run` on commits e3af8be, c9fe440 and 9547631, which built the same netlists and read the same
-figures (tt at 1.8 V and 27 C; ss_cold at ss, 1.62 V,
--40 C, resistors and capacitors high; ff_hot at ff, 1.98 V, 125 C, low; the model also at the slow
-hot and fast cold crossings, the amp_swing rows at 1.62 V and -40 C). The resonator core is drawn
-and extracted in every bench of the modulator; the comparator, DAC, summing node, timing and bias
-are schematics with estimated wire loads.
+that run at its head; it was last written from the run of 9547631, before the second core, and
+holds mode 2 alone.
 
-| Figure | Source | Limit | Worst | Where |
+The tables below give the worst figure over the corners of the clean-clone run of `.ci/run` on
+commit 263c27d (tt at 1.8 V and 27 C; ss_cold at ss, 1.62 V, -40 C, resistors and capacitors
+high; ff_hot at ff, 1.98 V, 125 C, low; the model also at the slow hot and fast cold crossings,
+the amp_swing rows at 1.62 V and -40 C). The resonator core is drawn and extracted in every bench
+of the modulator, both instances in mode 4; the comparator, DAC, summing node and its mode-4
+branches, the link, timing and bias are schematics with estimated wire loads. In mode 2 the second
+core is present and powered down in every bench of the modulator.
+
+| Figure, mode 2 | Source | Limit | Worst | Where |
 |---|---|---|---|---|
-| SNDR, -6 dBFS tone after calibration, lowest of 144 runs (dB) | model | >= 44 | 45.20 | slow hot crossing |
-| modulus margin at the effective quantizer gain | model | >= 0.5 | 0.361 (unmet) | tt |
-| oscillator error from fs/4 at the searched code (%) | extracted | <= 0.6 | 0.264 | fast cold crossing |
-| tone gain, 2 MHz at -6 dBFS, 256 cycles, fs/4 I/Q sums (dB) | extracted | +-1.5 | -0.577 | ss_cold |
-| model against transistors on that tone (dB) | model, extracted | +-1 at tt | -0.046 | tt |
-| supply current while converting (mA) | extracted | <= 3 at tt | 1.105 | tt |
+| SNDR, -6 dBFS tone after calibration, lowest of 144 runs (dB) | model | >= 44 | 44.38 | slow hot crossing |
+| modulus margin at the effective quantizer gain | model | >= 0.5 | 0.361 | tt |
+| oscillator error from fs/4 at the searched code (%) | extracted | <= 0.6 | 0.265 | ss_cold |
+| tone gain, 2 MHz at -6 dBFS, 256 cycles, fs/4 I/Q sums (dB) | extracted | +-1.5 | -0.248 | ss_cold |
+| model against transistors on that tone (dB) | model, extracted | +-1 at tt | -0.082 | tt |
+| supply current while converting (mA) | extracted | <= 3 at tt | 1.106 | tt |
 | amplifier DC gain in the resonator (dB) | extracted | >= 60 | 61.2 | ff_hot |
 | amplifier unity-gain frequency (MHz) | extracted | >= 40 | 83.2 | ss_cold |
-| amplifier phase margin; common-mode loop phase margin (deg) | extracted | >= 55; >= 45 | 81.1; 59.5 | ff_hot |
+| amplifier phase margin (deg) | extracted | >= 55 | 80.8 | ff_hot |
+| common-mode loop phase margin (deg) | extracted | >= 45 | 59.5 | ff_hot |
 | output gap to either rail at 1.62 V, -40 C (V) | extracted | <= 0.25 | 0.239 | ff_hot |
 | comparator, 1 mV to retimed decision (ns) | schematic | <= 10 | 2.71 | ss_cold |
-| oscillator start; bias settling after supply ramps (us) | extracted; schematic | <= 100; <= 20 | 2.57; 0.66 | ss_cold |
-| calibration logic: failing cases of 71; unknown outputs after reset | RTL, netlist | 0 | 0; 0 | |
-| calibration logic: setup / hold slack, slow and fast corners (ns) | routed | >= 0 | 47.36 / 0.194 | hold at the fast corner |
+| oscillator start after a supply ramp (us) | extracted | <= 100 | 2.71 | ss_cold |
+| bias settling after supply ramps (us) | schematic | <= 20 | 0.91 | ss_cold |
+| calibration logic: failing cases of 71 | RTL | 0 | 0 | |
+| calibration logic: unknown outputs after reset | RTL, netlist | 0 | 0 | |
+| calibration logic: setup slack, slow corner (ns) | routed | >= 0 | 47.36 | |
+| calibration logic: hold slack, fast corner (ns) | routed | >= 0 | 0.194 | |
 | calibration logic: detailed-route violations | routed | 0 | 0 | |
 
 The modulus margin stays under its row after three recorded attempts, and no recalibration step
-can be promised (doc/design_notes.rst). The lowest SNDR at ss_cold moves between 44.32 and 45.24 dB
-between builds whose extracted capacitors differ only in their last digits, the measure of how thin
-that row is (45.24 dB in this run; doc/design_notes.rst, repeatable builds).
+can be promised (doc/design_notes.rst). The lowest SNDR at ss_cold has moved between 44.32 and
+45.24 dB between builds whose extracted capacitors differ only in their last digits, the measure
+of how thin that row is (45.14 dB in this run; doc/design_notes.rst, repeatable builds).
+
+Mode 4 is judged at tt in this first cut (its other corners are open items):
+
+| Figure, mode 4 at tt | Source | Limit | Figure | Bench |
+|---|---|---|---|---|
+| tone gain, 2 MHz at -6 dBFS, 256 cycles, fs/4 I/Q sums (dB) | extracted | +-1.5 | -0.213 | tone4 |
+| model against transistors on that tone (dB) | model, extracted | +-1 | 0.213 | tone4 |
+| supply current while converting (mA) | extracted | <= 3 | 2.17 | tone4 |
+| largest output peak, v1 to v4, over vdda | extracted | <= 0.69 | 0.511 | tone4 |
+| res2's oscillator error from fs/4, res1 quiet (%) | extracted | <= 0.6 | 0.241 | osc_trim2 |
+| res2's oscillator moved by a -6 dBFS 2.01 MHz input (%) | extracted | <= 0.05 | under 0.0001 | osc_trim2 |
+| SNDR, -6 dBFS, 62.5 kHz, lowest of 144 runs (dB) | model | >= 60 | 65.68 | model4 |
+| SNDR, -6 dBFS, 125 kHz, lowest of 144 runs (dB) | model | >= 50 | 52.80 | model4 |
+| SNDR, -40 dBFS, 62.5 kHz, lowest of 144 runs (dB) | model | >= 26 | 28.04 | model4 |
+| supply current with pd high, clock running (uA) | extracted | <= 1 | 0.130 | power_down |
+| bias settled after pd falls (us) | extracted | <= 20 | 4.24 | power_down |
 
 ![The drawn resonator core: amplifiers left and right, the common-centroid banks in the middle, resistors and oscnet below](doc/layout.png)
 
@@ -135,19 +158,24 @@ ends `SIGNOFF OPEN`.
 
 Every analog block is transistors, and the resonator core is drawn: its own configuration
 (signoff/resonator.toml: DRC, LVS, extraction, the amplifier's phase margin on the extracted core)
-ends SIGNOFF PASS. signoff/nitro_notch.toml ends SIGNOFF OPEN on one row, the modulus margin. Every
-other locked row holds at the three corners on the extracted core, the calibration search lands
-with margin at every locked corner and at both extreme crossings, the loop model meets the 44 dB
-SNDR row at the three corners and both crossings and agrees with the transistors' tone, and the
-calibration logic matches the model's search in all 71 cases of its bench, resets with no unknown
-output, and routes with no violation and positive slack at the slow and fast corners. The planted
-faults (layout, bias start-up, DAC, calibration window) are each caught.
+ends SIGNOFF PASS. signoff/nitro_notch.toml ends SIGNOFF OPEN on one row, the modulus margin. In
+mode 2, with the second core present and powered down, every other locked row holds at the three
+corners on the extracted core, the calibration search lands with margin at every locked corner and
+at both extreme crossings, the loop model meets the 44 dB SNDR row at the three corners and both
+crossings and agrees with the transistors' tone, and the calibration logic matches the model's
+search in all 71 cases of its bench, resets with no unknown output, and routes with no violation
+and positive slack at the slow and fast corners. Mode 4 converts on transistors at tt after both
+searches, within its swing and supply budgets, and its model meets the 60, 50 and 26 dB rows
+there; power-down draws under 1 uA and restarts the bias within 20 us. The planted faults (layout,
+bias start-up, DAC, calibration window) are each caught.
 
-Open, each listed in `signoff/pending` with its figures and shown in the datasheet: the modulus
-margin (0.361 to 0.374 against 0.5) and the recalibration step (0 to 4 C at ss_cold between
-builds), both out of reach after three recorded attempts; the small-input lock of the 1-bit loop
-(the bitstream holds one level at -35 dBFS and below in the long run at tt); the uneven code steps
-of the drawn capacitor banks; a tone locked to the clock at fs/4; the thermal noise over the
-plan's budget when hot; three cases at crossings that no row holds; and osc_inject's shift read
-over its former 14 us window. doc/design_notes.rst records each failure with its cause, and the
-runs at the crossings.
+Open, each listed in `signoff/pending` with its figures: the modulus margin (0.361 to 0.374 against
+0.5) and the recalibration step, both out of reach after three recorded attempts; mode 4 and
+power-down at ss_cold, ff_hot and the crossings, and calib's second search; the mode-4 model's
+swing at the duty and offset limits; the small-input lock of the 1-bit loop in mode 2 (the
+bitstream holds one level at -35 dBFS and below in the long run at tt); the uneven code steps of
+the drawn capacitor banks, whose balanced drawing brought the search's landing within 0.45% but
+took the SNDR at ss_cold under 44 dB and was not taken; the band-edge tone runs at tt; a tone locked to the clock at fs/4; the
+thermal noise over the plan's budget when hot; three cases at crossings that no row holds; and
+osc_inject's shift read over its former 14 us window. doc/design_notes.rst records each failure
+with its cause, and the runs at the crossings.
