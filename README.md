@@ -21,9 +21,9 @@ In mode 4 a second instance of the same drawn core (res2) takes the first integr
 through a switch (link) and adds its first output v3 and the first core's second output v2 to the
 summing node through two switched branches (summer4). The loop then realises the noise transfer
 (1 + z^-2)^2 / (1 + 0.2 z^-2)^2, whose poles hold every integrator's swing within the budget of
-mode 2. The feedback and direct DACs are unchanged, and no DAC reaches res2. With order4 low res2's
+mode 2 in the nominal run (the model exceeds it at the duty and offset limits, an open item). The feedback and direct DACs are unchanged, and no DAC reaches res2. With order4 low res2's
 bias is off, the link is open and both branches are off, so mode 2 sees res2 only as the open
-switch's capacitance on v1. Each core is trimmed by the same search while the other is quiet, with
+switch's capacitance on v1 and the open branches on v2 and on the summing node. Each core is trimmed by the same search while the other is quiet, with
 its bias off and its input open (res1's input gates, res2's link) and both DACs frozen: res1 with
 osc_en (res2's branch off), res2 with osc_en2, code2 and rng2 (res1's Rb branch off; Ra stays on
 the dead v1, which carries no signal).
