@@ -25,6 +25,14 @@ SOURCES = {
 }
 CORE_SOURCE = 'drawn core, extracted by signoff'
 
+# figures that hold only from the simulator's operating point
+START_NOTES = {
+    'supply_current': "From the simulator's operating point. After a supply ramp the powered-down"
+                      ' second core conducts and the current is higher.',
+    'pd_current': "From the simulator's operating point. It fails its limit after a supply ramp with"
+                  ' pd high and after pd rises while converting.',
+}
+
 
 def run_name(build):
     """Commit, tree state and date of the run from build/run.txt."""
@@ -137,8 +145,10 @@ def table(config, found, figures):
                 corners.append('')
         elsewhere = [f'{cell(row, worst(row, found))} at {where}' for where, found in places.items()
                      if where not in CORNERS and where not in [f'{corner} samples' for corner in CORNERS]]
-        about = row.get('about', row['name'])
-        lines += [f'   * - {about} (``{row["name"]}``)', f'     - {limit(row)}',
+        about = f'{row.get("about", row["name"])} (``{row["name"]}``)'
+        if row['name'] in START_NOTES:
+            about += f'. {START_NOTES[row["name"]]}'
+        lines += [f'   * - {about}', f'     - {limit(row)}',
                   f'     - {row["figure"].split(".")[0]}', f'     - {source(config, row)}',
                   *[f'     - {text}' for text in corners], f'     - {"; ".join(elsewhere)}']
     return lines
@@ -165,7 +175,8 @@ CALIBRATION = (
     ('resonance drift near the calibration temperature (%/C)', 'drift', ('drift_pct_per_c',), '{:+.4f}'),
     ('first 2 C step under 44 dB from the worst landing, warm / cool (C)', 'drift', ('fail_warm_c', 'fail_cool_c'),
      '{:+.0f} / {:+.0f}'),
-    ('supply current while converting the tone (mA)', 'tone', ('idd_ma',), '{:.3f}'),
+    ("supply current while converting the tone, from the simulator's operating point and higher after a"
+     ' supply ramp (mA)', 'tone', ('idd_ma',), '{:.3f}'),
 )
 
 

@@ -874,15 +874,27 @@ The first core while the second is trimmed
    in Ra would sit in mode 2's own path to the comparator.
 
 Power-down
-   With pd high and the clock running the macro draws 0.13 uA at tt (power_down bench, extracted
-   core, scratch signoff sim at commit 362bf08; the bias cell alone 1.9 nA, an operating point).
-   vcm then sits near 0.29 V, not at vssa, because the input's common mode pulls it up through the
-   resonator's resistors; that current comes from the input source, not from the supplies. After pd
-   falls the bias nets settle within 5% in 0.47 to 0.51 us and vcm last, 4.24 us in all, and the
-   loop converts. The DAC gates became o21ai cells, so pd can hold every DAC side low; at tt the
-   DAC's delay from the falling clock edge moved from 0.513 / 0.504 to 0.585 / 0.578 ns (rising /
-   falling bit) and the direct DAC's from 0.477 / 0.466 to 0.536 / 0.529 ns (the model bench's DAC
-   timing run).
+   With pd high and the clock running the macro draws 0.13 uA at tt from the simulator's operating
+   point (power_down bench, extracted core, scratch signoff sim at commit 362bf08; the bias cell
+   alone 1.9 nA, an operating point). vcm then sits near 0.29 V, not at vssa, because the input's
+   common mode pulls it up through the resonator's resistors; that current comes from the input
+   source, not from the supplies. After pd falls the bias nets settle within 5% in 0.47 to 0.51 us
+   and vcm last, 4.24 us in all, and the loop converts. The DAC gates became o21ai cells, so pd can
+   hold every DAC side low; at tt the DAC's delay from the falling clock edge moved from 0.513 /
+   0.504 to 0.585 / 0.578 ns (rising / falling bit) and the direct DAC's from 0.477 / 0.466 to
+   0.536 / 0.529 ns (the model bench's DAC timing run).
+
+   That current holds only from the operating point. pd, and off2 for the second core in mode 2,
+   pull only each amplifier's ibias low, and nothing then holds an amplifier's first-stage outputs
+   (xn, xp) or its class-AB gate nodes at their off levels. At the operating point gmin leaves them
+   there. After a supply ramp with pd high, or when pd rises while the loop converts, they keep the
+   levels that the ramp or the conversion left, both output devices conduct, and the current stays
+   far over the 1 uA row until leakage turns them off (whole-modulator runs outside the project's
+   benches). The power_down and tone benches start from the operating point and do not see it. The
+   power-down current therefore fails its row after a supply ramp or a rise of pd, an open item
+   (``signoff/pending``, pd_current_after_ramp). In mode 2 the powered-down second core conducts in
+   the same way after a supply ramp, so the supply current while converting is then higher than the
+   tone bench reads, and res2's outputs pull the shared vcm up through its resistors.
 
 Run time with the second core
    The second core's extracted netlist (469 devices and 2,353 capacitors) rides in every

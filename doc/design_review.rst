@@ -2,12 +2,14 @@ Design review
 =============
 
 The architecture was reviewed twice before design work, once more after the first cut (the five
-rows before the last twelve), once more before the loop model was built (the seven rows after
-them), and once more before the fourth-order mode was built (the last five rows), each time by
-reviewers who had no part in it and who were given only the specification, the plan and, the
-last three times, the measured design. They worked concrete cases by reading and arithmetic, the
-last two times with a small ideal loop in numpy. Every finding below was taken into the design,
-or is listed as open in ``signoff/pending``. The last column names the test or run that covers it.
+rows before the last thirteen), once more before the loop model was built (the seven rows after
+them), and once more before the fourth-order mode was built (the five rows before the last),
+each time by reviewers who had no part in it and who were given only the specification, the plan
+and, the last three times, the measured design. They worked concrete cases by reading and
+arithmetic, the last two times with a small ideal loop in numpy. The last row was found after the
+fourth-order mode was built, in whole-modulator runs from supply ramps. Every finding below was
+taken into the design, or is listed as open in ``signoff/pending``. The last column names the
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +246,8 @@ or is listed as open in ``signoff/pending``. The last column names the test or r
      - tone4 runs 256 cycles at tt alone in CI; ss_cold and ff_hot follow as a make target,
        recorded with their failures.
      - Clean-clone CI time in the design notes.
+   * - pd and off2 pull only each amplifier's ibias low, so after a supply ramp, or pd rising while
+       converting, the undriven output stages conduct.
+     - serious
+     - None yet, open in ``signoff/pending``.
+     - None. power_down starts from the operating point.

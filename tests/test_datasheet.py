@@ -96,3 +96,16 @@ def test_a_page_goes_under_the_datasheet_heading():
     assert datasheet.section(page) == 'Text.\n\nLevels\n~~~~~~\n\nMore.'
     with pytest.raises(ValueError):
         datasheet.section('no title\n')
+
+
+def test_start_notes_name_rows():
+    names = {row['name'] for config in datasheet.CONFIGS for row in datasheet.rows(config)}
+    assert set(datasheet.START_NOTES) <= names
+
+
+def test_start_note_follows_its_row():
+    row = {'name': 'supply_current', 'figure': 'tone.idd_ma', 'max': 3, 'about': 'supply current'}
+    lines = datasheet.table('nitro_notch', [row], {'supply_current': {'tt': [1.105]}})
+    assert f'   * - supply current (``supply_current``). {datasheet.START_NOTES["supply_current"]}' in lines
+    plain = {**row, 'name': 'sndr'}
+    assert '   * - supply current (``sndr``)' in datasheet.table('nitro_notch', [plain], {'sndr': {'tt': [45.0]}})

@@ -6,7 +6,9 @@ input centred on 2 MHz into a 1-bit stream at fs = 8 MHz, over a 1.62 to 1.98 V 
 125 C. It has two modes. Mode 2 (pin order4 low) is the specification's second-order loop, with a
 62.5 kHz signal band (an oversampling ratio of 64). Mode 4 (order4 high) adds a second resonator
 for a fourth-order loop, for channels of 125 kHz and for far more SNDR in the 62.5 kHz band. A
-power-down pin (pd) stops the whole macro.
+power-down pin (pd) turns off the macro's bias and gates its clock. The amplifiers' internal nodes
+are then left undriven, so the power-down current meets its row only from the simulator's operating
+point.
 
 The loop filter of mode 2 is one active-RC resonator of two fully differential integrators, drawn and
 extracted as one core (below). A StrongARM comparator samples a passive summing node that weighs
@@ -21,9 +23,13 @@ In mode 4 a second instance of the same drawn core (res2) takes the first integr
 through a switch (link) and adds its first output v3 and the first core's second output v2 to the
 summing node through two switched branches (summer4). The loop then realises the noise transfer
 (1 + z^-2)^2 / (1 + 0.2 z^-2)^2, whose poles hold every integrator's swing within the budget of
-mode 2 in the nominal run (the model exceeds it at the duty and offset limits, an open item). The feedback and direct DACs are unchanged, and no DAC reaches res2. With order4 low res2's
-bias is off, the link is open and both branches are off, so mode 2 sees res2 only as the open
-switch's capacitance on v1 and the open branches on v2 and on the summing node. Each core is trimmed by the same search while the other is quiet, with
+mode 2 in the nominal run (the model exceeds it at the duty and offset limits, an open item). The
+feedback and direct DACs are unchanged, and no DAC reaches res2. With order4 low res2's bias is
+off, the link is open and both branches are off. From the simulator's operating point mode 2 then
+sees res2 only as the open switch's capacitance on v1 and the open branches on v2 and on the
+summing node. res2's amplifiers are unbiased with their internal nodes undriven, so after a supply
+ramp their output stages conduct and res2's outputs pull the shared vcm up through its resistors.
+Each core is trimmed by the same search while the other is quiet, with
 its bias off and its input open (res1's input gates, res2's link) and both DACs frozen: res1 with
 osc_en (res2's branch off), res2 with osc_en2, code2 and rng2 (res1's Rb branch off; Ra stays on
 the dead v1, which carries no signal).
@@ -68,7 +74,7 @@ core is present and powered down in every bench of the modulator.
 | oscillator error from fs/4 at the searched code (%) | extracted | <= 0.6 | 0.265 | ss_cold |
 | tone gain, 2 MHz at -6 dBFS, 256 cycles, fs/4 I/Q sums (dB) | extracted | +-1.5 | -0.248 | ss_cold |
 | model against transistors on that tone (dB) | model, extracted | +-1 at tt | -0.082 | tt |
-| supply current while converting (mA) | extracted | <= 3 at tt | 1.106 | tt |
+| supply current while converting (mA), from the simulator's operating point. After a supply ramp the powered-down second core conducts and the current is higher | extracted | <= 3 at tt | 1.106 | tt |
 | amplifier DC gain in the resonator (dB) | extracted | >= 60 | 61.2 | ff_hot |
 | amplifier unity-gain frequency (MHz) | extracted | >= 40 | 83.2 | ss_cold |
 | amplifier phase margin (deg) | extracted | >= 55 | 80.8 | ff_hot |
@@ -101,7 +107,7 @@ Mode 4 is judged at tt in this first cut (its other corners are open items):
 | SNDR, -6 dBFS, 62.5 kHz, lowest of 144 runs (dB) | model | >= 60 | 65.68 | model4 |
 | SNDR, -6 dBFS, 125 kHz, lowest of 144 runs (dB) | model | >= 50 | 52.80 | model4 |
 | SNDR, -40 dBFS, 62.5 kHz, lowest of 144 runs (dB) | model | >= 26 | 28.04 | model4 |
-| supply current with pd high, clock running (uA) | extracted | <= 1 | 0.130 | power_down |
+| supply current with pd high, clock running (uA) | extracted | <= 1 | 0.130 from the operating point. Fails after a supply ramp with pd high and after pd rises while converting | power_down |
 | bias settled after pd falls (us) | extracted | <= 20 | 4.24 | power_down |
 
 ![The drawn resonator core: amplifiers left and right, the common-centroid banks in the middle, resistors and oscnet below](doc/layout.png)
@@ -166,12 +172,14 @@ crossings and agrees with the transistors' tone, and the calibration logic match
 search in all 71 cases of its bench, resets with no unknown output, and routes with no violation
 and positive slack at the slow and fast corners. Mode 4 converts on transistors at tt after both
 searches, within its swing and supply budgets, and its model meets the 60, 50 and 26 dB rows
-there; power-down draws under 1 uA and restarts the bias within 20 us. The planted faults (layout,
-bias start-up, DAC, calibration window) are each caught.
+there. Power-down restarts the bias within 20 us. Its current meets the 1 uA row only from the
+simulator's operating point, and fails it after a supply ramp with pd high and after pd rises while
+converting. The planted faults (layout, bias start-up, DAC, calibration window) are each caught.
 
 Open, each listed in `signoff/pending` with its figures: the modulus margin (0.361 to 0.374 against
 0.5) and the recalibration step, both out of reach after three recorded attempts; mode 4 and
-power-down at ss_cold, ff_hot and the crossings, and calib's second search; the mode-4 model's
+power-down at ss_cold, ff_hot and the crossings, and calib's second search; the power-down current
+after a supply ramp or a rise of pd while converting, at tt as well; the mode-4 model's
 swing at the duty and offset limits; the small-input lock of the 1-bit loop in mode 2 (the
 bitstream holds one level at -35 dBFS and below in the long run at tt); the uneven code steps of
 the drawn capacitor banks, whose balanced drawing brought the search's landing within 0.45% but
