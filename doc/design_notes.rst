@@ -886,11 +886,11 @@ Power-down
 
    That current holds only from the operating point. pd, and off2 for the second core in mode 2,
    pull only each amplifier's ibias low, and nothing then holds an amplifier's first-stage outputs
-   (xn, xp) or its class-AB gate nodes at their off levels. At the operating point gmin leaves them
-   there. After a supply ramp with pd high, or when pd rises while the loop converts, they keep the
-   levels that the ramp or the conversion left, both output devices conduct, and the current stays
-   far over the 1 uA row until leakage turns them off (whole-modulator runs outside the project's
-   benches). The power_down and tone benches start from the operating point and do not see it. The
+   (xn, xp) or its class-AB gate nodes at their off levels. The operating point finds them at
+   those levels. After a supply ramp with pd high, or when pd rises while the loop converts, they
+   keep the levels that the ramp or the conversion left, both output devices conduct, and the
+   current stays far over the 1 uA row until leakage turns them off (whole-modulator runs outside
+   the project's benches). The power_down and tone benches start from the operating point and do not see it. The
    power-down current therefore fails its row after a supply ramp or a rise of pd, an open item
    (``signoff/pending``, pd_current_after_ramp). In mode 2 the powered-down second core conducts in
    the same way after a supply ramp, so the supply current while converting is then higher than the
